@@ -24,7 +24,7 @@ ccol col 0 200f   $ column line and pixels, estimate
 
 * LOOP
 xota vdd 0 vref inm ota_out pb pc nb nc hinlog_ota
-xsc col inm sc_out vref az azb amp ampb 0 hinlog_sc
+xsc col inm sc_out vref az amp 0 hinlog_sc
 xcload sc_out 0 cap_cmim w=25.8u l=25.8u   $ 1 pF
 * In the amplify state inm has no DC path, so 1 Gohm stands for the charge
 * that holds it. Its pole is near 1 kHz, far below the loop's crossover.

@@ -1,4 +1,4 @@
-.subckt hinlog_sc col inm out vref az azb amp ampb gnd
+.subckt hinlog_sc col inm out vref az amp gnd
 
 * CAPACITORS
 xcin inm col cap_cmim w=7u l=7u   $ one unit, top plate on inm
