@@ -19,8 +19,8 @@ xbias vdd 0 iref nb nc pb pc hinlog_bias
 * with the largest step at cycle 0.
 vaz_ctl az_ctl 0 pwl(0 1.2 {tprev} 1.2 {tprev+1n} 0
 + {tline} 0 {tline+1n} 1.2 {tline+5*tclk} 1.2 {tline+5*tclk+1n} 0)
-vamp_ctl amp_ctl 0 pwl(0 0 {tprev+tclk} 0 {tprev+tclk+1n} 1.2
-+ {tline} 1.2 {tline+1n} 0 {tline+6*tclk} 0 {tline+6*tclk+1n} 1.2)
+vamp_ctl amp_ctl 0 pwl(0 0 {tprev} 0 {tprev+1n} 1.2
++ {tline} 1.2 {tline+1n} 0 {tline+5*tclk} 0 {tline+5*tclk+1n} 1.2)
 xbuf_az az_in az_ctl vbuf 0 sg13g2_buf_1
 xbuf_amp amp_in amp_ctl vbuf 0 sg13g2_buf_1
 xls_az vddl vdd 0 az_in az azb hinlog_ls
@@ -33,7 +33,7 @@ rcol col_src col 35k   $ follower output resistance
 ccol col 0 200f   $ column line and pixels, estimate
 
 * AMPLIFIER
-xcds vdd_amp 0 col vref out az azb amp ampb pb pc nb nc hinlog_cds
+xcds vdd_amp 0 col vref out az amp pb pc nb nc hinlog_cds
 xcload out 0 cap_cmim w=25.8u l=25.8u   $ 1 pF
 
 .control
@@ -72,6 +72,15 @@ let fall_lo = out_sel + 0.2*(out_prev - out_sel)
 meas tran t_fall_hi when v(out)=fall_hi fall=1 from=t_az
 meas tran t_fall_lo when v(out)=fall_lo fall=1 from=t_az
 
+* OPEN-LOOP EXCURSION
+* from the az and amp control edge of cycle 5 until 200 ns later, past the
+* non-overlap gap and the closing of the amplify loop
+let t_open = tline + 5*tclk
+let t_open_end = t_open + 200e-9
+meas tran out_open find v(out) at=t_open
+meas tran out_open_max max v(out) from=t_open to=t_open_end
+meas tran out_open_min min v(out) from=t_open to=t_open_end
+
 * SUPPLY CURRENT WHILE HOLDING
 let t_idle_start = tline + 20*tclk
 meas tran i_amp avg i(vdd_amp) from=t_idle_start to=t_hold_end
@@ -82,11 +91,13 @@ let settle_cal_ns = 1e9*(t_cal_last - t_cal)
 let droop_mv = 1e3*(out_hold_end - out_held)
 let slew_v_us = 0.6*(out_prev - out_sel)/(t_fall_lo - t_fall_hi)/1e6
 let amp_ua = -1e6*i_amp
+let openloop_mv = 1e3*max(out_open_max - out_open, out_open - out_open_min)
 echo "out_err_mv = $&out_err_mv"
 echo "settle_sel_ns = $&settle_sel_ns"
 echo "settle_cal_ns = $&settle_cal_ns"
 echo "droop_mv = $&droop_mv"
 echo "slew_v_us = $&slew_v_us"
 echo "amp_ua = $&amp_ua"
+echo "openloop_mv = $&openloop_mv"
 .endc
 .end

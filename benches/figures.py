@@ -38,6 +38,17 @@ def read_rows(path, tag, width):
     return rows
 
 
+def read_names(path, tag):
+    """The words after TAG on the one line of a names file."""
+    if not os.path.isfile(path):
+        raise FigureError(f"{path}: missing")
+    with open(path) as handle:
+        words = handle.read().split()
+    if len(words) < 2 or words[0] != tag or len(set(words[1:])) != len(words) - 1:
+        raise FigureError(f"{path}: cannot read the names")
+    return words[1:]
+
+
 def read_wave(path, columns):
     """A wrdata file written with wr_singlescale: time then one column a vector."""
     if not os.path.isfile(path):
@@ -136,6 +147,24 @@ def settle_time(times, values, start, final_time, band=BAND_V):
     return last_outside(times, values, start, final_time, final, band) - start
 
 
+def excursion(times, values, start, stop):
+    """Largest distance of the wave from its value at start, over [start, stop]."""
+    if stop <= start:
+        raise FigureError("window ends before it starts")
+    reference = value_at(times, values, start)
+    inside = [values[k] for k in range(len(times)) if start <= times[k] <= stop]
+    inside.append(value_at(times, values, stop))
+    return max(abs(value - reference) for value in inside)
+
+
+def open_loop(times, output, events):
+    """Worst excursion of out over the open-loop windows (event kind 2) of a run."""
+    windows = [(start, stop) for kind, start, stop in events if kind == 2]
+    if not windows:
+        raise FigureError("no open-loop window (event 2)")
+    return max(excursion(times, output, start, stop) for start, stop in windows) * 1e3
+
+
 def recovery_time(times, values, reference_time, start, stop, band=BAND_V):
     """Time from start until the wave stays within band of its value at reference_time."""
     reference = value_at(times, values, reference_time)
@@ -166,6 +195,75 @@ def compliance(voltages, currents, ratio=0.99, reference_voltage=1.5):
     raise FigureError("no crossing of the compliance current")
 
 
+# GATE STRESS
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def length_of(text):
+    """A SPICE length such as 0.45u, in metres."""
+    try:
+        if text[-1].lower() in SUFFIXES:
+            return float(text[:-1]) * SUFFIXES[text[-1].lower()]
+        return float(text)
+    except (ValueError, IndexError):
+        raise FigureError(f"cannot read the length '{text}'")
+
+
+def subckt_devices(path, name):
+    """(instance, drain, gate, source, model, L) of each MOS instance of one subcircuit."""
+    if not os.path.isfile(path):
+        raise FigureError(f"{path}: missing")
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                lines.append(line.strip())
+    devices, inside, found = [], False, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = found = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) >= 6 and "mos" in words[5]:
+            settings = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            if "l" not in settings:
+                raise FigureError(f"{path}: {words[0]} has no length")
+            devices.append((words[0], words[1], words[2], words[3], words[5],
+                            length_of(settings["l"])))
+    if not found:
+        raise FigureError(f"{path}: no subcircuit {name}")
+    if not devices:
+        raise FigureError(f"{path}: no MOS device in {name}")
+    return devices
+
+
+def gate_stress(devices, nodes, columns, shorter_than):
+    """Count and largest |V(gate) - V(drain)|, either diffusion taken as the drain,
+    of the hv devices shorter than a length, over every sample of the waves."""
+    waves = dict(zip(nodes, columns))
+    samples = len(columns[0])
+    waves.setdefault("gnd", [0.0] * samples)
+    count, worst = 0, 0.0
+    for instance, drain, gate, source, model, length in devices:
+        if "_hv_" not in model or length >= shorter_than - 1e-12:
+            continue
+        for node in (drain, gate, source):
+            if node not in waves:
+                raise FigureError(f"no wave for node {node} of {instance}")
+        count += 1
+        for k in range(samples):
+            gate_voltage = waves[gate][k]
+            worst = max(worst, abs(gate_voltage - waves[drain][k]),
+                        abs(gate_voltage - waves[source][k]))
+    return count, worst
+
+
 # BENCHES
 
 def resp(folder):
@@ -189,8 +287,10 @@ def settle(folder):
     events = read_rows(os.path.join(folder, "events.txt"), "event", 3)
     worst = {"col_sel_ns": None, "col_cal_ns": None, "out_sel_ns": None, "out_cal_ns": None}
     for kind, start, final_time in events:
-        if kind not in (0, 1):
-            raise FigureError(f"event kind {kind:g} is neither select (0) nor cal (1)")
+        if kind not in (0, 1, 2):
+            raise FigureError(f"event kind {kind:g} is not select (0), cal (1) or open loop (2)")
+        if kind == 2:
+            continue
         name = "sel" if kind == 0 else "cal"
         for node, values in (("col", column), ("out", output)):
             key = f"{node}_{name}_ns"
@@ -199,6 +299,7 @@ def settle(folder):
     missing = [key for key, value in worst.items() if value is None]
     if missing:
         raise FigureError("no event for " + ", ".join(missing))
+    worst["openloop_mv"] = open_loop(times, output, events)
     return worst
 
 
@@ -212,10 +313,22 @@ def fpn(folder):
     _, (voltages, currents) = read_wave(os.path.join(folder, "sink.wave"), 2)
     ((column_cal,),) = read_rows(os.path.join(folder, "column.txt"), "vcol_cal", 1)
     knee = compliance(voltages, currents)
-    return {"sink_compliance_mv": knee * 1e3, "sink_margin_mv": (column_cal - knee) * 1e3}
+    times, (output,) = read_wave(os.path.join(folder, "open.wave"), 1)
+    events = read_rows(os.path.join(folder, "events.txt"), "event", 3)
+    return {"sink_compliance_mv": knee * 1e3, "sink_margin_mv": (column_cal - knee) * 1e3,
+            "openloop_mv": open_loop(times, output, events)}
 
 
-BENCHES = {"resp": resp, "frame": frame, "settle": settle, "recover": recover, "fpn": fpn}
+def ls(folder):
+    names = read_names(os.path.join(folder, "ls.nodes"), "nodes")
+    _, columns = read_wave(os.path.join(folder, "ls.wave"), len(names))
+    devices = subckt_devices(os.path.join("ip", "hinlog_ls.sp"), "hinlog_ls")
+    count, worst = gate_stress(devices, names, columns, 0.6e-6)
+    _, every = gate_stress(devices, names, columns, 1.0)
+    return {"short_hv_devices": count, "short_hv_vgd_v": worst, "hv_vgd_v": every}
+
+
+BENCHES = {"ls": ls, "resp": resp, "frame": frame, "settle": settle, "recover": recover, "fpn": fpn}
 
 
 def main(arguments):

@@ -43,7 +43,21 @@ echo "cds_1n_mv = $&cds_1n_mv"
 echo "cds_10n_mv = $&cds_10n_mv"
 echo "raw_1n_mv = $&raw_1n_mv"
 echo "vcol_cal_mv = $&vcol_cal_mv"
+let slope_mv_dec = (cds_10p_mv - cds_10n_mv)/3
+echo "slope_mv_dec = $&slope_mv_dec"
 echo "vcol_cal $&column_cal" > column.txt
+
+* open-loop windows, from the az and amp control edge of cycle 5 for 200 ns
+let open0 = line0 + 5*tclk
+let open1 = line1 + 5*tclk
+let open2 = line2 + 5*tclk
+let close0 = open0 + 200e-9
+let close1 = open1 + 200e-9
+let close2 = open2 + 200e-9
+echo "event 2 $&open0 $&close0" > events.txt
+echo "event 2 $&open1 $&close1" >> events.txt
+echo "event 2 $&open2 $&close2" >> events.txt
+wrdata open.wave v(out)
 
 * every row is deselected at time zero, which is where the sweep's sources sit
 alter vprobe dc = 3.0

@@ -68,9 +68,9 @@ vaz a_az 0 pwl(0 {vb} {ta+5*tclk} {vb} {ta+5*tclk+edge} 0
 + {tb} 0 {tb+edge} {vb} {tb+5*tclk} {vb} {tb+5*tclk+edge} 0
 + {tc} 0 {tc+edge} {vb} {tc+5*tclk} {vb} {tc+5*tclk+edge} 0
 + {tend} 0 {tend+edge} {vb})
-vamp a_amp 0 pwl(0 0 {ta+6*tclk} 0 {ta+6*tclk+edge} {vb}
-+ {tb} {vb} {tb+edge} 0 {tb+6*tclk} 0 {tb+6*tclk+edge} {vb}
-+ {tc} {vb} {tc+edge} 0 {tc+6*tclk} 0 {tc+6*tclk+edge} {vb}
+vamp a_amp 0 pwl(0 0 {ta+5*tclk} 0 {ta+5*tclk+edge} {vb}
++ {tb} {vb} {tb+edge} 0 {tb+5*tclk} 0 {tb+5*tclk+edge} {vb}
++ {tc} {vb} {tc+edge} 0 {tc+5*tclk} 0 {tc+5*tclk+edge} {vb}
 + {tend} {vb} {tend+edge} 0)
 voff a_off 0 0
 
@@ -104,5 +104,5 @@ xcol vdd 0 iref vref out col
 + off off off off off off off off off off off off off off off off
 + cal0 cal1 cal2 off off off off off off off off off off off off off
 + off off off off off off off off off off off off off off off off
-+ az azb amp ampb calen calenb
++ az amp calen calenb
 + hinlog_col

@@ -35,6 +35,17 @@ echo "event 0 $&tsel2 $&fsel2" >> events.txt
 echo "event 1 $&tcal0 $&fcal0" >> events.txt
 echo "event 1 $&tcal1 $&fcal1" >> events.txt
 echo "event 1 $&tcal2 $&fcal2" >> events.txt
+
+* open-loop windows, from the az and amp control edge of cycle 5 for 200 ns
+let open0 = line0 + 5*tclk
+let open1 = line1 + 5*tclk
+let open2 = line2 + 5*tclk
+let close0 = open0 + 200e-9
+let close1 = open1 + 200e-9
+let close2 = open2 + 200e-9
+echo "event 2 $&open0 $&close0" >> events.txt
+echo "event 2 $&open1 $&close1" >> events.txt
+echo "event 2 $&open2 $&close2" >> events.txt
 wrdata settle.wave v(col) v(out)
 .endc
 .end

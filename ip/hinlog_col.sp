@@ -5,7 +5,7 @@
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15
 + cal16 cal17 cal18 cal19 cal20 cal21 cal22 cal23 cal24 cal25 cal26 cal27 cal28 cal29 cal30 cal31
-+ az azb amp ampb calen calenb
++ az amp calen calenb
 
 * PIXEL PAIRS
 xpix0 vdd gnd pd0 pd1 sel0 sel1 cal0 cal1 col calln hinlog_pix2
@@ -31,7 +31,7 @@ xcal calln calen calenb nb nc vdd gnd hinlog_cal
 xbias vdd gnd iref nb nc pb pc hinlog_bias
 
 * AMPLIFIER
-xcds vdd gnd col vref out az azb amp ampb pb pc nb nc hinlog_cds
+xcds vdd gnd col vref out az amp pb pc nb nc hinlog_cds
 
 * WIRE LOADS (ESTIMATES)
 * 320 um of Metal2 at about 0.11 fF/um for each of the two column lines; the

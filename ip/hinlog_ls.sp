@@ -5,10 +5,11 @@ xmp_in inb in vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1   $ 2:1 over the nmos for
 xmn_in inb in gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * PULL-DOWNS
-* The gates see vddl only, so the minimum hv length is used. They are wide because at ss,
-* 0 C they run with barely 0.3 V of overdrive and must still beat the cross-coupled pmos.
-xmn_set nset in gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2
-xmn_reset nreset inb gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2
+* The gate sees vddl only, but the one that is off holds the whole vdd from gate to
+* drain, so both use L of 0.6 um. They are wide because at ss, 0 C they run with
+* barely 0.3 V of overdrive and must still beat the cross-coupled pmos.
+xmn_set nset in gnd gnd sg13_hv_nmos w=11u l=0.6u ng=2   $ 8/0.45 scaled to the same W/L
+xmn_reset nreset inb gnd gnd sg13_hv_nmos w=11u l=0.6u ng=2
 
 * CROSS-COUPLED LOADS
 xmp_set nset nreset vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1   $ weak and long, so the pull-down wins at vdd 3.6 V

@@ -3,6 +3,8 @@
 * CAPACITORS
 xcin inm col cap_cmim w=7u l=7u   $ one unit, top plate on inm
 xcf inm f cap_cmim w=7u l=7u   $ matched to cin for a gain of one
+* The layout rings cin and cf with ten dummy units, both plates on gnd, which
+* LVS drops as shorted devices.
 
 * AUTO-ZERO SWITCHES
 xs1 out az inm gnd sg13_hv_nmos w=1u l=0.6u   $ gate sees vdd, so l of 0.6 um
@@ -18,8 +20,4 @@ xs3 f amp out gnd sg13_hv_nmos w=1u l=0.6u
 xs1_dummy inm amp inm gnd sg13_hv_nmos w=0.5u l=0.6u   $ half of s1
 * Node f needs no dummy, because the result is the charge held on inm and f is
 * driven again by out before it is read.
-
-* WIRING ESTIMATES
-cinm_wire inm gnd 5f   $ estimate, ota input and switch routing
-cf_wire f gnd 3f   $ estimate
 .ends

@@ -65,8 +65,12 @@ module hinlog_seq (
                     az    <= 1'b1;
                     amp   <= 1'b0;
                 end
-                6'd5:  az <= 1'b0;
-                6'd6:  amp <= 1'b1;
+                // the column's non-overlap stage opens az's switches about 30 ns
+                // before it closes amp's, so both move on one edge here
+                6'd5: begin
+                    az  <= 1'b0;
+                    amp <= 1'b1;
+                end
                 6'd7: begin
                     cal   <= sel;
                     calen <= 1'b1;

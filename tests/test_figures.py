@@ -117,18 +117,57 @@ def test_settle_bench_takes_the_worst_line_in_either_order(tmp_path):
     for first, second in ((0, 1), (1, 0)):
         kinds = [first, second]
         write(tmp_path, "events.txt",
-              f"event {kinds[0]} 1e-6 4.9e-6\nevent {kinds[1]} 5e-6 8.9e-6\n")
+              f"event {kinds[0]} 1e-6 4.9e-6\nevent {kinds[1]} 5e-6 8.9e-6\nevent 2 1e-6 2e-6\n")
         result = figures.settle(str(tmp_path))
         slow_name = "sel" if second == 0 else "cal"
         fast_name = "sel" if first == 0 else "cal"
         assert result[f"col_{slow_name}_ns"] == pytest.approx(expected_slow, rel=5e-3)
         assert result[f"out_{fast_name}_ns"] == pytest.approx(expected_fast, rel=5e-3)
     write(tmp_path, "events.txt",
-          "event 0 1e-6 4.9e-6\nevent 0 5e-6 8.9e-6\nevent 1 1e-6 4.9e-6\n")
+          "event 0 1e-6 4.9e-6\nevent 0 5e-6 8.9e-6\nevent 1 1e-6 4.9e-6\nevent 2 1e-6 2e-6\n")
     assert figures.settle(str(tmp_path))["col_sel_ns"] == pytest.approx(expected_slow, rel=5e-3)
     write(tmp_path, "events.txt",
-          "event 0 5e-6 8.9e-6\nevent 0 1e-6 4.9e-6\nevent 1 1e-6 4.9e-6\n")
+          "event 0 5e-6 8.9e-6\nevent 0 1e-6 4.9e-6\nevent 1 1e-6 4.9e-6\nevent 2 1e-6 2e-6\n")
     assert figures.settle(str(tmp_path))["col_sel_ns"] == pytest.approx(expected_slow, rel=5e-3)
+
+
+# OPEN-LOOP EXCURSION
+
+def ramp_and_return(peak):
+    """out at 1.2 V, a ramp to 1.2 + peak over 40 ns from 1 us, then back by 200 ns."""
+    times = [0.0, 1e-6, 1.04e-6, 1.2e-6, 3e-6]
+    values = [1.2, 1.2, 1.2 + peak, 1.2, 1.2]
+    return times, values
+
+
+@pytest.mark.parametrize("peak", [0.08, -0.08])
+def test_excursion_of_a_known_ramp_in_either_sign(peak):
+    times, values = ramp_and_return(peak)
+    assert figures.excursion(times, values, 1e-6, 1.2e-6) == pytest.approx(0.08)
+
+
+def test_excursion_is_taken_from_the_window_start():
+    times, values = ramp_and_return(0.08)
+    # from 1.02 us the wave starts at 1.24 V, so the farthest point is the return to 1.2 V
+    assert figures.excursion(times, values, 1.02e-6, 1.5e-6) == pytest.approx(0.04)
+    # a window that ends halfway up the ramp sees half of it
+    assert figures.excursion(times, values, 1e-6, 1.02e-6) == pytest.approx(0.04)
+
+
+def test_open_loop_takes_the_worst_window_in_either_order():
+    times = [0.0, 1e-6, 1.04e-6, 1.2e-6, 5e-6, 5.04e-6, 5.2e-6, 8e-6]
+    values = [1.2, 1.2, 1.25, 1.2, 1.2, 1.13, 1.2, 1.2]
+    for order in ((1e-6, 5e-6), (5e-6, 1e-6)):
+        events = [(2, start, start + 2e-7) for start in order] + [(0, 1e-6, 2e-6)]
+        assert figures.open_loop(times, values, events) == pytest.approx(70.0)
+
+
+def test_open_loop_needs_its_window():
+    times, values = ramp_and_return(0.08)
+    with pytest.raises(figures.FigureError):
+        figures.open_loop(times, values, [(0, 1e-6, 2e-6), (1, 1e-6, 2e-6)])
+    with pytest.raises(figures.FigureError):
+        figures.excursion(times, values, 2e-6, 1e-6)
 
 
 # SINK COMPLIANCE
@@ -170,6 +209,8 @@ def test_sink_margin_from_files(tmp_path):
     write(tmp_path, "sink.wave",
           "".join(f"{v + 1e-3:.6e} {v:.6e} {i:.6e}\n" for v, i in zip(voltages, currents)))
     write(tmp_path, "column.txt", "vcol_cal 0.75\n")
+    write(tmp_path, "open.wave", "0 1.2\n1e-6 1.2\n2e-6 1.2\n")
+    write(tmp_path, "events.txt", "event 2 0 2e-6\n")
     result = figures.fpn(str(tmp_path))
     assert result["sink_margin_mv"] == pytest.approx(750 - result["sink_compliance_mv"])
     assert result["sink_margin_mv"] > 0
@@ -201,7 +242,7 @@ def test_garbled_held_file_fails(tmp_path, text):
 
 def test_missing_file_fails_on_the_command_line(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    for bench in ("resp", "frame", "settle", "recover", "fpn"):
+    for bench in ("ls", "resp", "frame", "settle", "recover", "fpn"):
         result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "figures.py"), bench],
                                 env=environment, capture_output=True, text=True)
         assert result.returncode != 0
@@ -219,3 +260,70 @@ def test_backwards_wave_fails(tmp_path):
     write(tmp_path, "events.txt", "recover 0 0 2e-6\n")
     with pytest.raises(figures.FigureError):
         figures.recover(str(tmp_path))
+
+
+# GATE STRESS
+
+STRESS_CELL = os.path.join(CASES, "stress_cell.sp")
+
+
+def test_devices_of_one_subcircuit():
+    devices = figures.subckt_devices(STRESS_CELL, "stress")
+    assert [device[0] for device in devices] == ["xshort", "xlong", "xlv"]
+    assert devices[0][1:5] == ("mid", "in", "gnd", "sg13_hv_nmos")
+    assert devices[0][5] == pytest.approx(0.45e-6)
+    assert devices[1][1:5] == ("out", "mid", "vdd", "sg13_hv_pmos")
+    assert devices[1][5] == pytest.approx(0.6e-6)
+
+
+def test_devices_of_a_missing_subcircuit_fail(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.subckt_devices(STRESS_CELL, "nokit")
+    with pytest.raises(figures.FigureError):
+        figures.subckt_devices(str(tmp_path / "none.sp"), "stress")
+    write(tmp_path, "bad.sp", ".subckt stress a\nxm a a a a sg13_hv_nmos w=1u l=0.4q\n.ends\n")
+    with pytest.raises(figures.FigureError):
+        figures.subckt_devices(str(tmp_path / "bad.sp"), "stress")
+
+
+def stress_waves(in_peak, mid_low):
+    nodes = ["in", "mid", "out", "vdd", "in2"]
+    columns = [[0.0, in_peak, 0.0], [3.3, mid_low, 3.3], [0.0, 3.3, 0.0], [3.3, 3.3, 3.3],
+               [0.0, 0.0, 0.0]]
+    return nodes, columns
+
+
+def test_gate_stress_of_the_short_device_only():
+    devices = figures.subckt_devices(STRESS_CELL, "stress")
+    nodes, columns = stress_waves(1.2, 0.0)
+    # xshort: gate in, drain mid; 3.3 V while in is low and mid is high
+    assert figures.gate_stress(devices, nodes, columns, 0.6e-6) == (1, pytest.approx(3.3))
+    nodes, columns = stress_waves(1.2, -0.4)
+    assert figures.gate_stress(devices, nodes, columns, 0.6e-6) == (1, pytest.approx(3.3))
+    # every hv device: xlong's gate mid at -0.4 V against its source at vdd
+    assert figures.gate_stress(devices, nodes, columns, 1.0)[1] == pytest.approx(3.7)
+
+
+def test_gate_stress_takes_either_diffusion():
+    swapped = [("xshort", "gnd", "in", "mid", "sg13_hv_nmos", 0.45e-6)]
+    straight = [("xshort", "mid", "in", "gnd", "sg13_hv_nmos", 0.45e-6)]
+    nodes, columns = stress_waves(2.0, 0.5)
+    assert figures.gate_stress(swapped, nodes, columns, 0.6e-6) == \
+        figures.gate_stress(straight, nodes, columns, 0.6e-6)
+    assert figures.gate_stress(straight, nodes, columns, 0.6e-6)[1] == pytest.approx(3.3)
+
+
+def test_gate_stress_with_no_short_device_and_a_missing_node():
+    devices = figures.subckt_devices(STRESS_CELL, "stress")
+    nodes, columns = stress_waves(1.2, 0.0)
+    assert figures.gate_stress(devices, nodes, columns, 0.3e-6) == (0, 0.0)
+    with pytest.raises(figures.FigureError):
+        figures.gate_stress(devices, nodes[:1] + nodes[2:], columns[:1] + columns[2:], 0.6e-6)
+
+
+@pytest.mark.parametrize("text", ["", "nodes\n", "wave in out\n", "nodes in in\n"])
+def test_garbled_names_fail(tmp_path, text):
+    write(tmp_path, "ls.nodes", text)
+    write(tmp_path, "ls.wave", "0 1 2\n1e-9 1 2\n")
+    with pytest.raises(figures.FigureError):
+        figures.ls(str(tmp_path))

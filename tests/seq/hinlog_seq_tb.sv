@@ -51,7 +51,7 @@ module hinlog_seq_tb;
         row        = line % 32;
         row_bit    = 32'd1 << row;
         want_valid = (position >= FRAME) && cycle >= 11 && cycle < 63;
-        return {row_bit, (cycle >= 7) ? row_bit : 32'd0, cycle < 5, cycle >= 6, cycle >= 7, want_valid};
+        return {row_bit, (cycle >= 7) ? row_bit : 32'd0, cycle < 5, cycle >= 5, cycle >= 7, want_valid};
     endfunction
 
     task automatic check(input string where);

@@ -1,0 +1,43 @@
+hinlog sc_cell: gain of the switched-capacitor network, Cin over Cf, in the amplify state
+
+* CONTROLS
+* Amplify state: s3 closes f onto out, s1 and s2 are open.
+vaz az_src 0 0
+raz az_src az 1k
+vamp amp_src 0 {vdd}
+ramp amp_src amp 1k
+vvref vref_src 0 1.2
+rvref vref_src vref 1k
+
+* DRIVES
+vcol col_src 0 dc 0.8 ac 0
+rcol col_src col 1k
+vout out_src 0 dc 1.2 ac 0
+rout out_src out 1k
+
+* VIRTUAL GROUND
+* inm is held at AC ground, so its current is the charge that each side moves.
+vinm inm 0 dc 1.2 ac 0
+
+xdut col inm out vref az amp 0 hinlog_sc
+
+.control
+* COL SIDE
+alter vcol acmag=1
+ac lin 1 1meg 1meg
+let ccol = mag(i(vinm))/mag(v(col))
+
+* OUT SIDE
+alter vcol acmag=0
+alter vout acmag=1
+ac lin 1 1meg 1meg
+let cout = mag(i(vinm))/mag(v(out))
+
+let gain = ac1.ccol/cout
+let cin_ff = ac1.ccol/(2*pi*1e6)*1e15
+let cf_ff = cout/(2*pi*1e6)*1e15
+echo "gain = $&gain"
+echo "cin_ff = $&cin_ff"
+echo "cf_ff = $&cf_ff"
+.endc
+.end
