@@ -1,7 +1,9 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := hinlog_ota hinlog_sc hinlog_pix2
 
-.PHONY: all deps test check signoff frame clean
+.PHONY: all deps test check signoff frame crossings layout clean
 
 all: rtl
 
@@ -14,17 +16,30 @@ deps:
 test: deps rtl seq-test
 	$(PYTHON) -m pytest -q tests
 
+# LAYOUT
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# The kit's PCells race on temporary files when processes run side by side, so
+# the script gets a folder of its own.
+$(DRAWN:%=build/layout/%.gds) &: layout/hinlog_core.py
+	mkdir -p build/layout
+	TMPDIR=$$(mktemp -d) $(KLAYOUT_PYTHON) layout/hinlog_core.py build/layout
+
 # SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
 	@echo "pending rows:"; cat signoff/pending
 
 # TYPICAL FRAME
-frame: deps rtl
+frame: deps rtl layout
 	signoff sim signoff/hinlog.toml frame --corner tt
 	$(PYTHON) benches/plot_frame.py build/signoff/hinlog.sim.frame/spec/frame/tt/held.txt build/frame_tt.png
+
+# CROSSINGS (outside CI)
+crossings: rtl layout
+	$(PYTHON) crossings/run.py
 
 clean:
 	rm -rf build

@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and the findings were folded
-into it. A second reading of the plan added two more cases (S1, S2). Each row
-names the test or run that covers the case now. Rows whose part is not built
-yet say so.
+into it. A second reading of the plan added two more cases (S1, S2). The first
+whole column was reviewed in turn (L1 to L5). Each row names the test or run
+that covers the case now. Rows whose part is not built yet say so.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +85,56 @@ yet say so.
        drift at 300 pA and 0.5 nA from 1 us after select.
      - ``resp`` rows at every corner; project rows ``kick_drift_300p`` and
        ``kick_drift_500p``
+   * - L1
+     - The amplifier ran open loop for the whole clock between az falling
+       (cycle 5) and amp rising (cycle 6). out ramped 0.6 to 1.0 V above vref,
+       the column jumped 0.18 to 0.29 V when amp closed, and resp stopped at
+       that edge at fs, 3.6 V, 70 C.
+     - serious
+     - A non-overlap stage at 3.3 V (``hinlog_nov``, inside ``hinlog_cds``):
+       each switch line is the NOR of the other line's input and a copy of
+       that input whose fall is delayed about 34 ns by a ramp on a pb copy
+       and a MIM capacitor. The sequencer moves az and amp on the same edge
+       (cycle 5), and az's switches always open first. The schedule change is
+       reviewed below.
+     - project rows ``openloop_corners`` (``settle``, every corner) and
+       ``openloop_samples`` (``fpn``, 40 samples), both at most 150 mV;
+       ``nov_gap`` (10 to 100 ns, every corner); ``resp`` at every crossing
+       (``doc/crossings.md``); the sequencer's own testbench
+   * - L2
+     - kick, recover, noise and stab loaded the column and calln with 140 fF,
+       150 fF, 50 fF or 35 kohm and 200 fF standing for kit blocks.
+     - serious
+     - Those benches now load the column with the other pixel pairs, the cds
+       amplifier held in auto-zero, the selected follower and the sink. Only
+       the column wire (35 fF on col and on calln) stays an estimate.
+     - ``kick_pd``, ``kick_drift_500p``, ``kick_drift_300p``, ``recovery``,
+       ``stability``, ``stability_amp`` and ``noise`` (stretch), every corner
+   * - L3
+     - Four block benches ran under no row, the bias currents had no bench,
+       and the amplify loop's phase margin gated nothing.
+     - serious
+     - Every leaf block has a row on its shortest bench. ``seqdrive``, which
+       no row read, is dropped.
+     - ``ls_delay``, ``ls_swing`` (``ls``); ``nov_gap`` (``nov``);
+       ``pix_slope_pd``, ``pix_load_ic``, ``sink_current``, ``cal_current``
+       (``pixdc``); ``ota_current``, ``cds_error`` (``cds``);
+       ``stability_amp`` (``stab``); every corner
+   * - L4
+     - The shortest benches had never run at the crossings that the three
+       sign-off corners leave out.
+     - serious
+     - ``make crossings`` runs ls, nov, pixdc, cds, stab, settle, resp and
+       power at eight crossings and writes a generated table, failures too.
+     - ``doc/crossings.md`` and its generator ``crossings/run.py``
+   * - L5
+     - Both level-shifter pull-downs (L 0.45 um) held vdd from gate to drain
+       whenever they were off.
+     - serious
+     - Both pull-downs are 11/0.6 um (ng = 2), the old W/L.
+     - ``ls_gate_stress`` at fast_hot (largest gate-to-diffusion voltage
+       across any shifter hv device shorter than 0.6 um); ``ls_delay`` at
+       every corner and crossing
    * - S2
      - valid fell with the output, so a next stage that holds on valid's fall
        stores a moving value.
@@ -92,3 +142,46 @@ yet say so.
      - valid falls at cycle 63, one clock before az, amp and sel move.
      - the sequencer's own testbench; ``hold_droop_mv`` reads out at cycle 63
        less 1 ns
+
+Line schedule after L1
+----------------------
+
+The new schedule was reviewed by reading the sequencer, the non-overlap stage
+and the cds bench waveforms, case by case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Event
+     - What happens now
+   * - cycle 0
+     - sel and cal move, amp falls and az rises on one edge. The stage drops
+       amp's switches at once and closes az's about 34 ns later, so the loop
+       is open for 34 ns while the column steps to the new row. out can move
+       at most slew rate times 34 ns (about 0.1 V) before unity-gain feedback
+       returns, and the select settling rows include that time.
+   * - cycle 5
+     - az falls and amp rises on one edge (was cycle 5 and cycle 6). az's
+       switches open first and amp's close about 34 ns later. The S1 dummy,
+       gated by amp, still turns on only after inm is isolated, so it still
+       takes its charge from inm.
+   * - cycle 7
+     - cal and calen rise as before, now 0.94 us after the loop closed instead
+       of 0.49 us.
+   * - reset
+     - The sequencer holds az high and amp low, so the stage holds az's
+       switches closed and amp's open. The stage has no loop and one
+       operating point, so it needs no start-up.
+   * - shifter skew
+     - The gap is the delay less the skew between the az and amp shifters
+       (about 1 ns), because each line waits for the other's input, not for
+       the other line.
+   * - vddl down
+     - The shifter outputs come up in any state. With both low, both switch
+       lines close after the delay and tie out to vref through S1, S2 and S3
+       while nothing is read; the datasheet asks for vddl before vdd.
+
+The sequencer still drives amp as a line of its own, equal to the inverse of
+az at every edge. The stage uses both lines, so each switch line opens on its
+own input without waiting for the other shifter.

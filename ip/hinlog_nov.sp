@@ -1,8 +1,10 @@
 .subckt hinlog_nov vdd gnd az_in amp_in pb az amp
 
-* CROSS-COUPLED NOR GATES
-* az is high only while amp_in is low and amp has been low for a delay, and amp
-* likewise, so the switch that opens always does so first.
+* SWITCH LINES
+* az is high only while amp_in has been low for a delay, and amp only while az_in
+* has, so each switch line opens as soon as the other input rises and closes a
+* delay after it falls. The delays are taken from the inputs, not from the
+* other line, so the stage has no loop and one operating point.
 xaz_pa az_n1 amp_in vdd vdd sg13_hv_pmos w=2u l=0.6u   $ gates see vdd, so l of 0.6 um
 xaz_pb az amp_late az_n1 vdd sg13_hv_pmos w=2u l=0.6u
 xaz_na az amp_in gnd gnd sg13_hv_nmos w=0.5u l=0.6u
@@ -13,19 +15,19 @@ xamp_na amp az_in gnd gnd sg13_hv_nmos w=0.5u l=0.6u
 xamp_nb amp az_late gnd gnd sg13_hv_nmos w=0.5u l=0.6u
 
 * DELAYS
-* A falling switch line lets its ramp node rise on a pb copy of about 1 uA, and
-* the next stage flips near vdd/2. The gap follows the bias current and the MIM
-* capacitor, not the transistor corner. A rising line resets the ramp at once.
+* A falling input lets its ramp node rise on a pb copy of about 1 uA, and the
+* next stage flips near vdd/2. The gap follows the bias current and the MIM
+* capacitor, not the transistor corner. A rising input resets the ramp at once.
 xaz_src az_top pb vdd vdd sg13_hv_pmos w=4u l=2u   $ one pb unit
-xaz_sw az_ramp az az_top vdd sg13_hv_pmos w=1u l=0.6u
-xaz_reset az_ramp az gnd gnd sg13_hv_nmos w=1u l=0.6u
+xaz_sw az_ramp az_in az_top vdd sg13_hv_pmos w=1u l=0.6u
+xaz_reset az_ramp az_in gnd gnd sg13_hv_nmos w=1u l=0.6u
 xaz_cap az_ramp gnd cap_cmim w=3.5u l=3.5u   $ about 19 fF, a gap near 30 ns
 xaz_ip az_late az_ramp vdd vdd sg13_hv_pmos w=1u l=0.6u
 xaz_in az_late az_ramp gnd gnd sg13_hv_nmos w=0.5u l=0.6u
 
 xamp_src amp_top pb vdd vdd sg13_hv_pmos w=4u l=2u
-xamp_sw amp_ramp amp amp_top vdd sg13_hv_pmos w=1u l=0.6u
-xamp_reset amp_ramp amp gnd gnd sg13_hv_nmos w=1u l=0.6u
+xamp_sw amp_ramp amp_in amp_top vdd sg13_hv_pmos w=1u l=0.6u
+xamp_reset amp_ramp amp_in gnd gnd sg13_hv_nmos w=1u l=0.6u
 xamp_cap amp_ramp gnd cap_cmim w=3.5u l=3.5u
 xamp_ip amp_late amp_ramp vdd vdd sg13_hv_pmos w=1u l=0.6u
 xamp_in amp_late amp_ramp gnd gnd sg13_hv_nmos w=0.5u l=0.6u

@@ -9,6 +9,8 @@ xtail_cas tail pc tail_src vdd sg13_hv_pmos w=20u l=1u ng=5   $ five pc cascode 
 * saturated at 3.0 V with the inputs at 1.2 V.
 xin_p fold_p inp tail tail sg13_hv_pmos w=24u l=0.5u ng=4   $ near weak inversion, gm 44 to 51 uS at 2.5 uA over the corners
 xin_m fold_m inm tail tail sg13_hv_pmos w=24u l=0.5u ng=4
+* The layout flanks the pair with two dummies tied to the tail, which LVS drops
+* as shorted devices.
 
 * FOLDING SINKS, 4 UA EACH
 * The sinks carry less than the whole tail, so the slew current is 2 x 4 - 5 = 3 uA

@@ -26,6 +26,14 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+THICK_OXIDE = (44, 0)
+PSD = (14, 0)
 
 PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT), METAL2: (METAL2_PIN, METAL2_TEXT),
               METAL3: (METAL3_PIN, METAL3_TEXT)}
@@ -33,6 +41,8 @@ PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT), METAL2: (METAL2_PIN, METAL2_TEX
 VIA_SIZE = 0.19
 VIA_ENCLOSURE = 0.10      # on every side: a 0.39 um pad meets the Metal2 minimum area
 CONT_SIZE = 0.16
+TOPVIA1_SIZE = 0.42
+TOPMETAL1_WIDTH = 1.64
 
 
 def um(value):
@@ -48,6 +58,14 @@ def box(cell, pair, x1, y1, x2, y2):
     shape = db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
     cell.shapes(layer(cell.layout(), pair)).insert(shape)
     return shape
+
+
+def hline(cell, pair, x1, x2, y, width):
+    box(cell, pair, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(cell, pair, x, y1, y2, width):
+    box(cell, pair, x - width / 2, y1, x + width / 2, y2)
 
 
 def place(top, name, params, x=0.0, y=0.0, rotation=0, mirror=False):
@@ -75,7 +93,8 @@ def via(cell, pair, x, y):
     """One via cut centred on (x, y) with metal pads below and above."""
     half = VIA_SIZE / 2
     pad = half + VIA_ENCLOSURE
-    below, above = {VIA1: (METAL1, METAL2), VIA2: (METAL2, METAL3)}[pair]
+    below, above = {VIA1: (METAL1, METAL2), VIA2: (METAL2, METAL3), VIA3: (METAL3, METAL4),
+                     VIA4: (METAL4, METAL5)}[pair]
     box(cell, pair, x - half, y - half, x + half, y + half)
     box(cell, below, x - pad, y - pad, x + pad, y + pad)
     box(cell, above, x - pad, y - pad, x + pad, y + pad)
@@ -85,6 +104,14 @@ def via_stack(cell, x, y, top_metal=METAL3):
     via(cell, VIA1, x, y)
     if top_metal == METAL3:
         via(cell, VIA2, x, y)
+
+
+def top_via(cell, x, y):
+    """One TopVia1 centred on (x, y) with its Metal5 and TopMetal1 enclosures."""
+    half = TOPVIA1_SIZE / 2
+    box(cell, TOPVIA1, x - half, y - half, x + half, y + half)
+    box(cell, METAL5, x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
+    box(cell, TOPMETAL1, x - half - 0.42, y - half - 0.42, x + half + 0.42, y + half + 0.42)
 
 
 def poly_contact(cell, x, y):
@@ -118,13 +145,563 @@ def write(cell, folder):
     return path
 
 
+# OTA
+# FLOORPLAN
+# Every matched array is centred on x = 0. Rows from the bottom: folding sinks,
+# their cascodes, the input pair in the tail well, then the PMOS mirror cascodes
+# with the tail and the mirror with the tail cascode in the vdd well.
+OTA_SINK_Y = 0.0
+OTA_CASN_Y = 5.0
+OTA_INPUT_Y = 11.0
+OTA_CASP_Y = 20.2
+OTA_MIRROR_Y = 25.6
+OTA_EDGE_Y = -2.0
+OTA_GAP = 0.6                   # Activ to Activ between units
+OTA_TRACK = 0.39                # Metal2 tracks and Metal3 lines, as wide as a via pad
+OTA_BAR = 0.32                  # Metal1 gate bars
+OTA_CONTACT_OFFSET = 0.63       # poly contact centre beyond the end of the Activ
+
+# Metal3 lines, one x each, the pairs mirrored about the axis
+OTA_LINE_X = {
+    "fold_p": -1.2, "fold_m": 1.2,
+    "inp": -2.0, "inm": 2.0,
+    "mirror": -2.8, "out": 2.8,
+    "mid_p": -3.6, "mid_m": 3.6,
+    "nb": -4.4, "pc": 4.8, "nc": 5.6,
+    "tail": 8.1, "tail_src": 10.0, "pb": 11.0,
+    "gnd": 12.12, "vdd": 15.7,
+}
+OTA_PORTS = ("vdd", "gnd", "inp", "inm", "out", "pb", "pc", "nb", "nc")
+
+
+def fingers(top, name, params, x, y):
+    """A MOS PCell with its Activ from (x, y): strip centres, gate boxes and Activ box."""
+    device, transform = place(top, name, params, x, y)
+    strips = sorted((s[0] + s[2]) / 2 for s in shapes_of(device, transform, METAL1))
+    gates = sorted(shapes_of(device, transform, GATPOLY))
+    active = max(shapes_of(device, transform, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    return strips, gates, active
+
+
+class Row:
+    """One row of units: strip nets by track, gate contacts by net and side."""
+
+    def __init__(self, top, y, height):
+        self.top = top
+        self.y = y
+        self.height = height
+        self.tracks = {}          # net: y
+        self.strips = {}          # net: [x]
+        self.contacts = {}        # (net, above): [x]
+        self.span = []
+
+    def add(self, name, width, length, count, nets, gate, above, x):
+        params = {"w": f"{width}u", "l": f"{length}u", "ng": str(count)}
+        strips, gates, active = fingers(self.top, name, params, x, self.y)
+        self.span += [active[0], active[2]]
+        assert len(strips) == len(nets), (strips, nets)
+        for strip, net in zip(strips, nets):
+            self.strips.setdefault(net, []).append(strip)
+        for poly in gates:
+            self.contacts.setdefault((gate, above), []).append(self.contact(poly, above))
+        return strips, gates, active
+
+    def contact(self, poly, above):
+        x = (poly[0] + poly[2]) / 2
+        half = CONT_SIZE / 2 + 0.08
+        if above:
+            y = self.y + self.height + OTA_CONTACT_OFFSET
+            box(self.top, GATPOLY, x - half, poly[3] - 0.01, x + half, y)
+        else:
+            y = self.y - OTA_CONTACT_OFFSET
+            box(self.top, GATPOLY, x - half, y, x + half, poly[1] + 0.01)
+        poly_contact(self.top, x, y)
+        return x
+
+    def implant(self):
+        """One pSD region over the row, since the units' own are closer than pSD.b."""
+        box(self.top, PSD, min(self.span) - 0.18, self.y - 0.4, max(self.span) + 0.18, self.y + self.height + 0.4)
+
+    def bar_y(self, above):
+        return self.y + self.height + OTA_CONTACT_OFFSET if above else self.y - OTA_CONTACT_OFFSET
+
+    def route(self, lines):
+        """Metal2 tracks over the strips, Metal1 gate bars, and their vias to the Metal3 lines."""
+        for net, y in self.tracks.items():
+            xs = list(self.strips.get(net, []))
+            for x in xs:
+                via(self.top, VIA1, x, y)
+            if net in OTA_LINE_X:
+                xs.append(OTA_LINE_X[net])
+                via(self.top, VIA2, OTA_LINE_X[net], y)
+                lines.setdefault(net, []).append(y)
+            hline(self.top, METAL2, min(xs) - OTA_TRACK / 2, max(xs) + OTA_TRACK / 2, y, OTA_TRACK)
+        for (net, above), xs in self.contacts.items():
+            if net is None:
+                continue
+            y = self.bar_y(above)
+            ends = xs + [OTA_LINE_X[net]]
+            hline(self.top, METAL1, min(ends) - OTA_BAR / 2, max(ends) + OTA_BAR / 2, y, OTA_BAR)
+            via_stack(self.top, OTA_LINE_X[net], y)
+            lines.setdefault(net, []).append(y)
+
+
+def track_positions(y, nets, pitch=0.65, first=0.35):
+    return {net: y + first + pitch * index for index, net in enumerate(nets)}
+
+
+def ntap(top, x, y):
+    """A 1 um well tie centred on (x, y); its Via1 comes with the track above it."""
+    place(top, "ntap1", {"w": "1u", "l": "1u"}, x - 0.5, y - 0.5)
+
+
+def ptap(top, x, y):
+    place(top, "ptap1", {"w": "1u", "l": "1u"}, x - 0.5, y - 0.5)
+
+
+def draw_hinlog_ota(layout):
+    top = layout.create_cell("hinlog_ota")
+    lines = {}
+
+    # FOLDING SINKS
+    # ABBA in units of two fingers, sources on the outer strips
+    sink = Row(top, OTA_SINK_Y, 4.0)
+    sink.tracks = track_positions(OTA_SINK_Y, ("gnd", "fold_p", "fold_m"), first=1.0)
+    unit = 5.06
+    x = -(4 * unit + 3 * OTA_GAP) / 2
+    for side in "pmmp":
+        sink.add("nmosHV", 8, 2, 2, ("gnd", "fold_" + side, "gnd"), "nb", False, x)
+        x += unit + OTA_GAP
+    tap_y = sink.tracks["gnd"]
+    left_tap = -(4 * unit + 3 * OTA_GAP) / 2 - OTA_GAP - 0.5
+    right_tap = -left_tap
+    ptap(top, left_tap, tap_y)
+    ptap(top, right_tap, tap_y)
+    sink.strips["gnd"] += [left_tap, right_tap]
+
+    # FOLDING CASCODES
+    casn = Row(top, OTA_CASN_Y, 4.0)
+    casn.tracks = track_positions(OTA_CASN_Y, ("fold_p", "fold_m", "mirror", "out"), first=1.0)
+    unit = 3.06
+    x = -(4 * unit + 3 * OTA_GAP) / 2
+    for side, drain in (("p", "mirror"), ("m", "out"), ("m", "out"), ("p", "mirror")):
+        casn.add("nmosHV", 8, 1, 2, ("fold_" + side, drain, "fold_" + side), "nc", True, x)
+        x += unit + OTA_GAP
+
+    # INPUT PAIR
+    # D A B B A D: inp gates are contacted below, inm gates above, and the
+    # dummies tie gate, source and drain to the tail.
+    pair = Row(top, OTA_INPUT_Y, 6.0)
+    pair.tracks = {"tail": OTA_INPUT_Y + 2.0, "fold_p": OTA_INPUT_Y + 3.0, "fold_m": OTA_INPUT_Y + 4.0}
+    unit, dummy = 2.06, 1.18
+    x = -(4 * unit + 2 * dummy + 5 * OTA_GAP) / 2
+    pair_left = x
+    for index, kind in enumerate("dabbad"):
+        if kind == "d":
+            strips, gates, _ = pair.add("pmosHV", 6, 0.5, 1, ("tail", "tail"), None, False, x)
+            outer = strips[0] if index == 0 else strips[-1]
+            gate_x = (gates[0][0] + gates[0][2]) / 2
+            bar_y = pair.bar_y(False)
+            hline(top, METAL1, min(outer, gate_x) - 0.08, max(outer, gate_x) + 0.08, bar_y, OTA_BAR)
+            vline(top, METAL1, outer, bar_y, OTA_INPUT_Y + 0.3, 0.16)
+            x += dummy + OTA_GAP
+        else:
+            net = "fold_p" if kind == "a" else "fold_m"
+            gate = "inp" if kind == "a" else "inm"
+            pair.add("pmosHV", 12, 0.5, 2, ("tail", net, "tail"), gate, kind == "b", x)
+            x += unit + OTA_GAP
+    pair_right = x - OTA_GAP
+    tail_tap = pair_right + 0.8 + 0.5
+    ntap(top, tail_tap, pair.tracks["tail"])
+    pair.strips["tail"].append(tail_tap)
+    assert abs(tail_tap - OTA_LINE_X["tail"]) < 1e-6
+
+    # tail well, 0.62 um round the devices and the tie (NW.e1 inside thick oxide)
+    box(top, NWELL, pair_left - 0.62, OTA_INPUT_Y - 0.62, tail_tap + 0.5 + 0.62, OTA_INPUT_Y + 6.62)
+
+    # MIRROR CASCODES AND TAIL
+    casp = Row(top, OTA_CASP_Y, 4.0)
+    casp.tracks = track_positions(OTA_CASP_Y, ("mid_p", "mid_m", "mirror", "out", "vdd", "tail_src"))
+    unit = 1.68
+    x = -(4 * unit + 3 * OTA_GAP) / 2
+    for nets in (("mid_p", "mirror"), ("mid_m", "out"), ("out", "mid_m"), ("mirror", "mid_p")):
+        casp.add("pmosHV", 4, 1, 1, nets, "pc", False, x)
+        x += unit + OTA_GAP
+    x += 0.4
+    casp.add("pmosHV", 20, 2, 5, ("vdd", "tail_src") * 3, "pb", False, x)
+    casp_right = x + 12.2
+
+    # MIRROR AND TAIL CASCODE
+    # The mirror's gate bar sits above, the tail cascode's below, so the two
+    # pc bars of this row and the one under it meet on one line.
+    mirror = Row(top, OTA_MIRROR_Y, 4.0)
+    mirror.tracks = track_positions(OTA_MIRROR_Y, ("vdd", "mid_p", "mid_m", "tail_src", "tail"))
+    unit = 2.68
+    x = -(4 * unit + 3 * OTA_GAP) / 2
+    mirror_left = x
+    for nets in (("vdd", "mid_p"), ("vdd", "mid_m"), ("mid_m", "vdd"), ("mid_p", "vdd")):
+        mirror.add("pmosHV", 4, 2, 1, nets, "mirror", True, x)
+        x += unit + OTA_GAP
+    x += 0.4
+    mirror.add("pmosHV", 20, 1, 5, ("tail_src", "tail") * 3, "pc", False, x)
+    vdd_y = mirror.tracks["vdd"]
+    left_tie = mirror_left - OTA_GAP - 0.5
+    right_tie = OTA_LINE_X["vdd"]
+    ntap(top, left_tie, vdd_y)
+    ntap(top, right_tie, vdd_y)
+    mirror.strips["vdd"] += [left_tie, right_tie]
+
+    # vdd well
+    box(top, NWELL, left_tie - 0.5 - 0.62, OTA_CASP_Y - 0.62,
+        max(casp_right, right_tie + 0.5) + 0.62, OTA_MIRROR_Y + 4.62)
+
+    # pSD over the PMOS rows
+    for row in (pair, casp, mirror):
+        row.implant()
+
+    # ROUTING
+    for row in (sink, casn, pair, casp, mirror):
+        row.route(lines)
+
+    # Metal3 lines; the ports run down to the bottom edge
+    for net, ys in lines.items():
+        low = OTA_EDGE_Y if net in OTA_PORTS else min(ys) - OTA_TRACK / 2
+        vline(top, METAL3, OTA_LINE_X[net], low, max(ys) + OTA_TRACK / 2, OTA_TRACK)
+
+    # OTA_PORTS
+    for net in OTA_PORTS:
+        x = OTA_LINE_X[net]
+        pin(top, METAL3, net, x - OTA_TRACK / 2, OTA_EDGE_Y, x + OTA_TRACK / 2, OTA_EDGE_Y + 0.6)
+
+    # One thick-oxide region over the whole cell merges the devices' own. It
+    # reaches 0.3 um past the left substrate tie for TGO.a.
+    frame = top.bbox()
+    box(top, THICK_OXIDE, frame.left / 1000 - 0.3, frame.bottom / 1000, frame.right / 1000, frame.top / 1000)
+    return top
+
+
+# SWITCHED-CAPACITOR NETWORK
+SC_PITCH = 9.4               # unit to unit, leaving 1.2 um of Metal5 and 3.1 um of TopMetal1 between plates
+SC_UNIT = 7.0
+SC_PLATE_RIM = 0.6           # Metal5 beyond MIM
+SC_TOP_INSET = 0.35          # TopMetal1 inside MIM
+SC_ROW_Y = -7.0              # switch row, bottom of Activ
+SC_EDGE_Y = -10.5
+SC_EDGE_X = -1.5
+
+
+def sc_switch(top, width, x):
+    """An HV NMOS of one finger at L 0.6 um: source and drain centres and gate centre."""
+    device, transform = place(top, "nmosHV", {"w": f"{width}u", "l": "0.6u", "ng": "1"}, x, SC_ROW_Y)
+    strips = sorted(shapes_of(device, transform, METAL1))
+    left, right = [(s[0] + s[2]) / 2 for s in strips[:1] + strips[-1:]]
+    gate = shapes_of(device, transform, GATPOLY)[0]
+    return left, right, (gate[0] + gate[2]) / 2, gate[1]
+
+
+def draw_hinlog_sc(layout):
+    top = layout.create_cell("hinlog_sc")
+
+    # CAPACITOR ARRAY
+    # Cin and Cf sit side by side in the middle row, ringed by dummy units
+    # whose plates are both on gnd, so LVS drops them as shorted devices.
+    columns, rows = 4, 3
+    active = {(1, 1): "cin", (2, 1): "cf"}
+    for column in range(columns):
+        for row in range(rows):
+            place(top, "cmim", {"w": f"{SC_UNIT}u", "l": f"{SC_UNIT}u"}, column * SC_PITCH, row * SC_PITCH)
+
+    # dummy ties
+    gap = SC_PITCH - SC_UNIT
+    middle = SC_UNIT / 2
+    half_strap = TOPMETAL1_WIDTH / 2
+    ring = [(c, r) for c in range(columns) for r in range(rows) if (c, r) not in active]
+    for column, row in ring:
+        if (column + 1, row) in ring:
+            x = column * SC_PITCH + SC_UNIT + gap / 2
+            y = row * SC_PITCH + middle
+            box(top, METAL5, x - gap / 2, y - half_strap, x + gap / 2, y + half_strap)
+            box(top, TOPMETAL1, x - gap / 2 - SC_TOP_INSET, y - half_strap, x + gap / 2 + SC_TOP_INSET, y + half_strap)
+            top_via(top, x, y)
+        if (column, row + 1) in ring:
+            x = column * SC_PITCH + middle
+            y = row * SC_PITCH + SC_UNIT + gap / 2
+            box(top, METAL5, x - half_strap, y - gap / 2, x + half_strap, y + gap / 2)
+            box(top, TOPMETAL1, x - half_strap, y - gap / 2 - SC_TOP_INSET, x + half_strap, y + gap / 2 + SC_TOP_INSET)
+            top_via(top, x, y)
+
+    # inm on the top plates
+    # One strap joins the two top plates at their lower edge and drops through
+    # a Metal5 island in the middle of the gap, so each unit sees the same strap.
+    centre_x = SC_PITCH + SC_UNIT + gap / 2
+    strap_y = SC_PITCH + SC_TOP_INSET + half_strap
+    box(top, TOPMETAL1, SC_PITCH + SC_UNIT - SC_TOP_INSET, strap_y - half_strap,
+        2 * SC_PITCH + SC_TOP_INSET, strap_y + half_strap)
+    top_via(top, centre_x, strap_y)
+    via(top, VIA4, centre_x, strap_y)
+
+    # bottom plates
+    # Taps sit on the outer rims, mirrored about the middle, to keep col and f
+    # away from the inm drop.
+    plate_y = SC_PITCH + middle
+    col_x = SC_PITCH - SC_PLATE_RIM / 2
+    f_x = 2 * SC_PITCH + SC_UNIT + SC_PLATE_RIM / 2
+    via(top, VIA4, col_x, plate_y)
+    via(top, VIA4, f_x, plate_y)
+
+    # SWITCHES
+    dummy = sc_switch(top, 0.5, 15.15)   # half of s1
+    s1 = sc_switch(top, 1.0, 17.45)
+    s3 = sc_switch(top, 1.0, 20.4)
+    s2 = sc_switch(top, 1.0, 22.8)
+    box(top, THICK_OXIDE, 14.88, SC_ROW_Y - 1.2, 24.35, SC_ROW_Y + 1.52)
+
+    # source and drain risers
+    bar_y = SC_ROW_Y + 1.65
+    for left, right, _, _ in (dummy, s1, s3, s2):
+        for x in (left, right):
+            box(top, METAL1, x - 0.1, SC_ROW_Y, x + 0.1, bar_y + 0.15)
+
+    # gates
+    az_y = SC_ROW_Y - 1.6
+    amp_y = SC_ROW_Y - 2.4
+    for (_, _, gate_x, gate_bottom), bar in ((dummy, amp_y), (s1, az_y), (s3, amp_y), (s2, az_y)):
+        box(top, GATPOLY, gate_x - 0.3, SC_ROW_Y - 0.84, gate_x + 0.3, gate_bottom)
+        poly_contact(top, gate_x, SC_ROW_Y - 0.6)
+        vline(top, METAL1, gate_x, bar, SC_ROW_Y - 0.6, 0.32)
+        via(top, VIA1, gate_x, bar)
+
+    # ROUTING
+    inm_port_x = 14.0
+    out_x = 19.5
+    f_stack_x = 22.2
+    stack_y = SC_ROW_Y + 2.6
+    az_x = 25.0
+    gnd_x = SC_UNIT + gap / 2
+
+    # inm
+    hline(top, METAL1, inm_port_x - 0.2, s1[0] + 0.1, bar_y, 0.3)
+    vline(top, METAL1, centre_x, bar_y, stack_y, 0.2)
+    via_stack(top, centre_x, stack_y)
+    via(top, VIA3, centre_x, stack_y)
+    vline(top, METAL4, centre_x, stack_y, strap_y, 0.3)
+    via_stack(top, inm_port_x, bar_y)
+    vline(top, METAL3, inm_port_x, SC_EDGE_Y, bar_y, 0.39)
+
+    # out
+    hline(top, METAL1, s1[1] - 0.1, s3[0] + 0.1, bar_y, 0.3)
+    via_stack(top, out_x, bar_y)
+    vline(top, METAL3, out_x, SC_EDGE_Y, bar_y, 0.39)
+
+    # f
+    hline(top, METAL1, s3[1] - 0.1, s2[0] + 0.1, bar_y, 0.3)
+    vline(top, METAL1, f_stack_x, bar_y, stack_y, 0.2)
+    via_stack(top, f_stack_x, stack_y)
+    via(top, VIA3, f_stack_x, stack_y)
+    hline(top, METAL4, f_stack_x, f_x, stack_y, 0.3)
+    vline(top, METAL4, f_x, stack_y, plate_y, 0.3)
+
+    # vref
+    via_stack(top, s2[1], bar_y)
+    vline(top, METAL3, s2[1], SC_EDGE_Y, bar_y, 0.39)
+
+    # az and amp
+    hline(top, METAL2, s1[2] - 0.2, az_x + 0.2, az_y, 0.3)
+    via(top, VIA2, az_x, az_y)
+    vline(top, METAL3, az_x, SC_EDGE_Y, az_y, 0.39)
+    hline(top, METAL2, dummy[2] - 0.2, s3[2] + 0.2, amp_y, 0.3)
+    via(top, VIA2, s3[2], amp_y)
+    vline(top, METAL3, s3[2], SC_EDGE_Y, amp_y, 0.39)
+
+    # col
+    hline(top, METAL4, SC_EDGE_X, col_x, plate_y, 0.3)
+    via(top, VIA3, SC_EDGE_X + 0.3, plate_y)
+
+    # gnd: substrate tap and the dummy ring
+    place(top, "ptap1", {"w": "1u", "l": "1u"}, gnd_x - 0.5, SC_ROW_Y)
+    via_stack(top, gnd_x, SC_ROW_Y + 0.5)
+    ring_y = middle
+    via(top, VIA3, gnd_x, ring_y)
+    via(top, VIA4, gnd_x, ring_y)
+    vline(top, METAL3, gnd_x, SC_EDGE_Y, ring_y, 0.39)
+
+    # PORTS
+    pin(top, METAL3, "col", SC_EDGE_X, plate_y - 0.3, SC_EDGE_X + 0.6, plate_y + 0.3)
+    for name, x in (("inm", inm_port_x), ("out", out_x), ("vref", s2[1]), ("az", az_x),
+                    ("amp", s3[2]), ("gnd", gnd_x)):
+        pin(top, METAL3, name, x - 0.195, SC_EDGE_Y, x + 0.195, SC_EDGE_Y + 0.6)
+
+    return top
+
+
+# PIXEL PAIR
+# CELL FRAME
+# Pixel b is drawn right of the column line in its own frame (x >= 0) and pixel a
+# is its mirror image, so every x below is the distance from the column line.
+PIX_HALF_WIDTH = 9.0
+PIX_HEIGHT = 16.0
+PIX_LINE = 0.6                 # vertical Metal2 lines
+PIX_TRACK = 0.4                # horizontal Metal3 tracks
+
+PIX_COL_X = 0.0
+PIX_VDD_X = 3.7
+PIX_CALLN_X = 6.2
+PIX_GND_X = 8.2
+
+PIX_SEL_Y = {"a": 0.6, "b": 1.4}
+PIX_CAL_Y = {"a": 12.0, "b": 12.8}
+PIX_STRAP_Y = {"vdd": 13.6, "gnd": 14.4, "calln": 15.2}
+
+
+def mirrored(side, transform):
+    if side > 0:
+        return transform
+    return db.Trans(2, True, 0, 0) * transform
+
+
+def device(top, side, name, params, x, y, flip=False):
+    """A PCell with its active area from (x, y) in pixel b's frame, source on the right if flipped."""
+    layout = top.layout()
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None or cell.bbox().empty():
+        raise RuntimeError(f"PCell {name} {params} drew nothing")
+    active = cell.bbox_per_layer(layer(layout, ACTIV))
+    width = (active.right - active.left) / 1000
+    local = db.Trans(2, True, um(x + width), um(y)) if flip else db.Trans(0, False, um(x), um(y))
+    actual = mirrored(side, local)
+    place(top, name, params, actual.disp.x / 1000, actual.disp.y / 1000,
+          rotation=actual.angle, mirror=actual.is_mirror())
+    strips = sorted(shapes_of(cell, local, METAL1), key=lambda b: b[0])
+    terminals = {"box": (x, y, x + width, y + (active.top - active.bottom) / 1000)}
+    if name in ("nmosHV", "pmosHV"):
+        terminals["gate"] = shapes_of(cell, local, GATPOLY)[0]
+        terminals["s"], terminals["d"] = (strips[-1], strips[0]) if flip else (strips[0], strips[-1])
+    return terminals
+
+
+def side_box(cell, side, pair, x1, y1, x2, y2):
+    box(cell, pair, side * x1, y1, side * x2, y2)
+
+
+def side_via(cell, side, pair, x, y):
+    via(cell, pair, side * x, y)
+
+
+def side_via_stack(cell, side, x, y):
+    via_stack(cell, side * x, y)
+
+
+def gate_contact(cell, side, gate, above, offset=0.45):
+    """Poly contact beyond one end of a gate, centred on the gate. Returns its centre."""
+    x = (gate[0] + gate[2]) / 2
+    y = gate[3] + offset if above else gate[1] - offset
+    half = CONT_SIZE / 2 + 0.08
+    poly_contact(cell, side * x, y)
+    if above:
+        side_box(cell, side, GATPOLY, x - half, gate[3] - 0.01, x + half, y)
+    else:
+        side_box(cell, side, GATPOLY, x - half, y, x + half, gate[1] + 0.01)
+    return x, y
+
+
+def draw_pixel(top, side, name):
+    half = CONT_SIZE / 2 + 0.08   # half of a contact's Metal1 pad
+
+    # DEVICES
+    m3 = device(top, side, "nmosHV", {"w": "1u", "l": "0.6u", "ng": "1"}, 0.9, 2.9)
+    m2 = device(top, side, "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": "1"}, 2.75, 3.15)
+    m1 = device(top, side, "nmosHV", {"w": "6u", "l": "0.6u", "ng": "1"}, 2.75, 4.9, flip=True)
+    cp = device(top, side, "nmosHV", {"w": "3u", "l": "3u", "ng": "1"}, 4.6, 5.5)
+    m4 = device(top, side, "nmosHV", {"w": "0.5u", "l": "0.6u", "ng": "1"}, 4.6, 10.0, flip=True)
+    tap = device(top, side, "ptap1", {"w": "1u", "l": "1u"}, 7.7, 1.9)
+
+    # COLUMN PIX_LINE
+    row_y = (m3["s"][1] + m3["s"][3]) / 2
+    side_box(top, side, METAL1, PIX_COL_X, row_y - 0.2, m3["s"][2], row_y + 0.2)
+    side_via(top, side, VIA1, PIX_COL_X, row_y)
+
+    # FOLLOWER SOURCE
+    side_box(top, side, METAL1, m3["d"][0], row_y - 0.15, m2["s"][2], row_y + 0.15)
+
+    # SELECT GATE
+    x, y = gate_contact(top, side, m3["gate"], above=False)
+    side_box(top, side, METAL1, x - half, PIX_SEL_Y[name], x + half, y)
+    side_via_stack(top, side, x, PIX_SEL_Y[name])
+
+    # PHOTODIODE NODE
+    x, y = gate_contact(top, side, m2["gate"], above=True)
+    pd_x = m1["s"][0]
+    side_box(top, side, METAL1, x - half, y - half, m1["s"][2], y + half)
+    side_box(top, side, METAL1, pd_x, y - half, m1["s"][2], m1["s"][1])
+    cap_x = cp["gate"][0] + 0.36
+    y = cp["gate"][1] - 0.37
+    side_box(top, side, GATPOLY, cp["gate"][0], y - half, cap_x + half, cp["gate"][1] + 0.01)
+    poly_contact(top, side * cap_x, y)
+    side_box(top, side, METAL1, pd_x, y - half, cap_x + half, y + half)
+    switch_y = (m4["d"][1] + m4["d"][3]) / 2
+    side_box(top, side, METAL1, pd_x, switch_y - 0.15, m4["d"][2], switch_y + 0.15)
+    # The bench photodiode lands on this Metal2 pad, clear of the vdd line.
+    label_x = cp["s"][0]
+    pad = VIA_SIZE / 2 + VIA_ENCLOSURE
+    side_via(top, side, VIA1, label_x, y)
+    x1, x2 = sorted((side * (label_x - pad), side * (label_x + pad)))
+    pin(top, METAL2, "pd" + name, x1, y - pad, x2, y + pad)
+
+    # LOAD GATE AND DRAIN TO VDD
+    x, y = gate_contact(top, side, m1["gate"], above=True)
+    side_box(top, side, METAL1, m1["d"][0], m1["d"][3], m1["d"][2], y + half)
+    side_box(top, side, METAL1, m1["d"][0], y - half, PIX_VDD_X + 0.2, y + half)
+    side_via(top, side, VIA1, PIX_VDD_X, y)
+    side_via(top, side, VIA1, (m2["d"][0] + m2["d"][2]) / 2, (m2["d"][1] + m2["d"][3]) / 2)
+
+    # MOS CAPACITOR TO GND
+    side_box(top, side, METAL1, cp["s"][0], cp["s"][3], cp["d"][2], cp["s"][3] + 0.4)
+    side_via(top, side, VIA1, (cp["d"][0] + cp["d"][2]) / 2, (cp["d"][1] + cp["d"][3]) / 2)
+    side_via(top, side, VIA1, PIX_GND_X, (tap["box"][1] + tap["box"][3]) / 2)
+
+    # CALIBRATION SWITCH
+    side_box(top, side, METAL1, m4["s"][0], switch_y - 0.2, PIX_CALLN_X + 0.2, switch_y + 0.2)
+    side_via(top, side, VIA1, PIX_CALLN_X, switch_y)
+    x, y = gate_contact(top, side, m4["gate"], above=True)
+    side_box(top, side, METAL1, x - half, y, x + half, PIX_CAL_Y[name])
+    side_via_stack(top, side, x, PIX_CAL_Y[name])
+
+    # VERTICAL LINES AND STRAPS
+    for net, centre in (("vdd", PIX_VDD_X), ("calln", PIX_CALLN_X), ("gnd", PIX_GND_X)):
+        x1, x2 = sorted((side * (centre - PIX_LINE / 2), side * (centre + PIX_LINE / 2)))
+        pin(top, METAL2, net, x1, 0.0, x2, PIX_HEIGHT)
+        via(top, VIA2, side * centre, PIX_STRAP_Y[net])
+
+
+def draw_hinlog_pix2(layout):
+    top = layout.create_cell("hinlog_pix2")
+    draw_pixel(top, -1, "a")
+    draw_pixel(top, 1, "b")
+
+    pin(top, METAL2, "col", PIX_COL_X - PIX_LINE / 2, 0.0, PIX_COL_X + PIX_LINE / 2, PIX_HEIGHT)
+    for name in ("a", "b"):
+        pin(top, METAL3, "sel" + name, -PIX_HALF_WIDTH, PIX_SEL_Y[name] - PIX_TRACK / 2, PIX_HALF_WIDTH, PIX_SEL_Y[name] + PIX_TRACK / 2)
+        pin(top, METAL3, "cal" + name, -PIX_HALF_WIDTH, PIX_CAL_Y[name] - PIX_TRACK / 2, PIX_HALF_WIDTH, PIX_CAL_Y[name] + PIX_TRACK / 2)
+    for net, y in PIX_STRAP_Y.items():
+        x = {"vdd": PIX_VDD_X, "gnd": PIX_GND_X, "calln": PIX_CALLN_X}[net]
+        box(top, METAL3, -x - 0.2, y - PIX_TRACK / 2, x + 0.2, y + PIX_TRACK / 2)
+
+    # One thick-oxide region over the whole cell merges the devices' own and abuts
+    # with the pairs above and below.
+    box(top, THICK_OXIDE, -PIX_HALF_WIDTH, 0.0, PIX_HALF_WIDTH, PIX_HEIGHT)
+    return top
+
+
+CELLS = {"hinlog_ota": draw_hinlog_ota, "hinlog_sc": draw_hinlog_sc, "hinlog_pix2": draw_hinlog_pix2}
+
+
+def main(arguments):
+    folder = arguments[0] if arguments else "build/layout"
+    for name in arguments[1:] or CELLS:
+        layout = new_layout()
+        print(write(CELLS[name](layout), folder))
+    return 0
+
+
 if __name__ == "__main__":
-    # smoke test of the primitives
-    layout = new_layout()
-    top = layout.create_cell("smoke")
-    device, transform = place(top, "nmosHV", {"w": "4u", "l": "0.6u", "ng": "2"})
-    print(device.bbox(), shapes_of(device, transform, METAL1)[:3], shapes_of(device, transform, GATPOLY)[:3])
-    via_stack(top, 5, 5)
-    poly_contact(top, 8, 5)
-    pin(top, METAL3, "a", 4.5, 4.5, 5.5, 5.5)
-    print(write(top, sys.argv[1] if len(sys.argv) > 1 else "build/layout"))
+    sys.exit(main(sys.argv[1:]))
