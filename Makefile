@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := hinlog_ota hinlog_sc hinlog_pix2
 
-.PHONY: all deps test check signoff frame crossings layout clean
+.PHONY: all deps test check signoff frame crossings layout layout-plots clean
 
 all: rtl
 
@@ -24,6 +24,10 @@ layout: $(DRAWN:%=build/layout/%.gds)
 $(DRAWN:%=build/layout/%.gds) &: layout/hinlog_core.py
 	mkdir -p build/layout
 	TMPDIR=$$(mktemp -d) $(KLAYOUT_PYTHON) layout/hinlog_core.py build/layout
+
+# PICTURES OF THE DRAWN CELLS (committed in doc/)
+layout-plots: layout
+	TMPDIR=$$(mktemp -d) $(KLAYOUT_PYTHON) layout/plot_cells.py build/layout doc
 
 # SIGN-OFF
 signoff: rtl layout

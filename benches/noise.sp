@@ -34,12 +34,62 @@ xpdb pdb 0 hinlog_photodiode iph=1n
 xpix vdd 0 pd pdb sel off cal off col calln hinlog_pix2
 xsink col nb nc 0 hinlog_sink
 xcal calln cal calb nb nc vdd 0 hinlog_cal
-ccolumn col 0 150f   $ the other 15 pixel pairs and the column wire, estimate
-xcds vdd 0 col vref out az azb amp ampb pb pc nb nc hinlog_cds
+xcds vdd 0 col vref out az amp pb pc nb nc hinlog_cds
 xcload out 0 cap_cmim w=25.8u l=25.8u
 * In the amplify state inm has no DC path; 1 Gohm, kept silent, stands for
 * the charge that holds it so that .noise has an operating point.
 rhold xcds.inm out 1g noisy=0
+
+* OTHER PIXEL PAIRS
+xpix1 vdd 0 pd2 pd3 off off off off col calln hinlog_pix2
+xpix2 vdd 0 pd4 pd5 off off off off col calln hinlog_pix2
+xpix3 vdd 0 pd6 pd7 off off off off col calln hinlog_pix2
+xpix4 vdd 0 pd8 pd9 off off off off col calln hinlog_pix2
+xpix5 vdd 0 pd10 pd11 off off off off col calln hinlog_pix2
+xpix6 vdd 0 pd12 pd13 off off off off col calln hinlog_pix2
+xpix7 vdd 0 pd14 pd15 off off off off col calln hinlog_pix2
+xpix8 vdd 0 pd16 pd17 off off off off col calln hinlog_pix2
+xpix9 vdd 0 pd18 pd19 off off off off col calln hinlog_pix2
+xpix10 vdd 0 pd20 pd21 off off off off col calln hinlog_pix2
+xpix11 vdd 0 pd22 pd23 off off off off col calln hinlog_pix2
+xpix12 vdd 0 pd24 pd25 off off off off col calln hinlog_pix2
+xpix13 vdd 0 pd26 pd27 off off off off col calln hinlog_pix2
+xpix14 vdd 0 pd28 pd29 off off off off col calln hinlog_pix2
+xpix15 vdd 0 pd30 pd31 off off off off col calln hinlog_pix2
+xpd2 pd2 0 hinlog_photodiode iph=1n
+xpd3 pd3 0 hinlog_photodiode iph=1n
+xpd4 pd4 0 hinlog_photodiode iph=1n
+xpd5 pd5 0 hinlog_photodiode iph=1n
+xpd6 pd6 0 hinlog_photodiode iph=1n
+xpd7 pd7 0 hinlog_photodiode iph=1n
+xpd8 pd8 0 hinlog_photodiode iph=1n
+xpd9 pd9 0 hinlog_photodiode iph=1n
+xpd10 pd10 0 hinlog_photodiode iph=1n
+xpd11 pd11 0 hinlog_photodiode iph=1n
+xpd12 pd12 0 hinlog_photodiode iph=1n
+xpd13 pd13 0 hinlog_photodiode iph=1n
+xpd14 pd14 0 hinlog_photodiode iph=1n
+xpd15 pd15 0 hinlog_photodiode iph=1n
+xpd16 pd16 0 hinlog_photodiode iph=1n
+xpd17 pd17 0 hinlog_photodiode iph=1n
+xpd18 pd18 0 hinlog_photodiode iph=1n
+xpd19 pd19 0 hinlog_photodiode iph=1n
+xpd20 pd20 0 hinlog_photodiode iph=1n
+xpd21 pd21 0 hinlog_photodiode iph=1n
+xpd22 pd22 0 hinlog_photodiode iph=1n
+xpd23 pd23 0 hinlog_photodiode iph=1n
+xpd24 pd24 0 hinlog_photodiode iph=1n
+xpd25 pd25 0 hinlog_photodiode iph=1n
+xpd26 pd26 0 hinlog_photodiode iph=1n
+xpd27 pd27 0 hinlog_photodiode iph=1n
+xpd28 pd28 0 hinlog_photodiode iph=1n
+xpd29 pd29 0 hinlog_photodiode iph=1n
+xpd30 pd30 0 hinlog_photodiode iph=1n
+xpd31 pd31 0 hinlog_photodiode iph=1n
+
+* WIRE LOADS (ESTIMATE)
+cwire_col col 0 35f   $ 320 um of Metal2
+cwire_calln calln 0 35f
 
 .control
 * SIGNAL SAMPLE: auto-zero on the 10 pA level stores the noise across Cin

@@ -1,0 +1,35 @@
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "crossings"))
+
+import run  # noqa: E402
+
+
+def test_summary_of_the_named_bench_and_corner():
+    text = "ls tt: a=1, b=2\nls sf_3v6_0c: delay_ns=1.693, swing_pct=100, t=2.5e-06\nNot a sign-off.\n"
+    assert run.parse_summary(text, "ls", "sf_3v6_0c") == {"delay_ns": 1.693, "swing_pct": 100.0,
+                                                          "t": 2.5e-06}
+
+
+def test_summary_missing_or_garbled_is_none():
+    assert run.parse_summary("ls tt: a=1\n", "ls", "fs_3v0_0c") is None
+    assert run.parse_summary("ls fs_3v0_0c: ngspice: Error: Transient op failed\n", "ls", "fs_3v0_0c") is None
+    assert run.parse_summary("", "ls", "fs_3v0_0c") is None
+
+
+def test_limits_both_sides():
+    row = {"min": 10, "max": 100}
+    assert run.limit_text(row) == "10 to 100"
+    assert run.outside(row, 9.9) and run.outside(row, 100.1)
+    assert not run.outside(row, 10) and not run.outside(row, 100)
+    assert run.limit_text({"max": 20}) == "at most 20" and run.outside({"max": 20}, 21)
+    assert run.limit_text({"min": 60}) == "at least 60" and not run.outside({"min": 60}, 61)
+    assert run.limit_text({"stretch": True}) == "reported" and not run.outside({}, 1e9)
+
+
+def test_every_bench_of_the_table_is_configured():
+    config = run.load(os.path.join(ROOT, "benches", "column.toml"))
+    names = {bench["name"] for bench in config["bench"]}
+    assert set(run.BENCHES) <= names

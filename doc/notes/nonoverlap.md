@@ -20,5 +20,10 @@ the delay less the skew between the two shifters (about 1 ns). The stage has no 
 operating point, and the cds bench converges at that crossing. The gap is 34 to 35 ns at the
 three corners.
 
+A 40-sample fpn run at slow_cold that began with the cross-coupled stage also lost samples 4, 7,
+35 and 37 to "Timestep too small" on iref, 31 ns into line 1, inside the stage's gap at cycle 0.
+The stage was changed while that run went on, so the later samples may have had either form.
+With the feed-forward stage and the three drawn cells extracted, all 40 samples ran through.
+
 These figures come from schematic runs of the nov and cds benches with `signoff sim`, at the
 three corners of `signoff/hinlog.toml` and at the crossing of `crossings/hinlog_crossings.toml`.
