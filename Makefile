@@ -1,6 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := hinlog_ota hinlog_sc hinlog_pix2
 
 .PHONY: all deps test check signoff frame crossings layout layout-plots clean
@@ -10,7 +9,7 @@ all: rtl
 include rtl.mk
 
 deps:
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check pytest matplotlib
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check pytest matplotlib klayout==0.30.12
 
 # UNIT TESTS
 test: deps rtl seq-test
@@ -21,13 +20,13 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 # The kit's PCells race on temporary files when processes run side by side, so
 # the script gets a folder of its own.
-$(DRAWN:%=build/layout/%.gds) &: layout/hinlog_core.py
+$(DRAWN:%=build/layout/%.gds) &: layout/hinlog_core.py | deps
 	mkdir -p build/layout
-	TMPDIR=$$(mktemp -d) $(KLAYOUT_PYTHON) layout/hinlog_core.py build/layout
+	TMPDIR=$$(mktemp -d) $(PYTHON) layout/hinlog_core.py build/layout
 
 # PICTURES OF THE DRAWN CELLS (committed in doc/)
 layout-plots: layout
-	TMPDIR=$$(mktemp -d) $(KLAYOUT_PYTHON) layout/plot_cells.py build/layout doc
+	TMPDIR=$$(mktemp -d) $(PYTHON) layout/plot_cells.py build/layout doc
 
 # SIGN-OFF
 signoff: rtl layout

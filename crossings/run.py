@@ -32,14 +32,23 @@ def rows_by_figure():
 
 
 def parse_summary(text, bench, corner):
-    """Figures from the line 'BENCH CORNER: a=1, b=2' that `signoff sim` prints."""
+    """Figures from the line 'BENCH CORNER: a=1, b=2' that `signoff sim` prints.
+
+    A name printed more than once comes as a range 'a=0.1..0.2' and is left out.
+    """
     lead = f"{bench} {corner}: "
     for line in text.splitlines():
         if line.startswith(lead):
             figures = {}
             for item in line[len(lead):].split(", "):
-                name, _, value = item.partition("=")
+                name, equals, value = item.partition("=")
+                if not equals:
+                    return None
+                low, dots, high = value.partition("..")
                 try:
+                    if dots:
+                        float(low), float(high)
+                        continue
                     figures[name.strip()] = float(value)
                 except ValueError:
                     return None

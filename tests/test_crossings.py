@@ -13,6 +13,12 @@ def test_summary_of_the_named_bench_and_corner():
                                                           "t": 2.5e-06}
 
 
+def test_summary_leaves_out_ranges_of_repeated_names():
+    text = "resp tt: held=0.048994..0.19808, slope_mv_dec=49.826, span_mv=149.09\n"
+    assert run.parse_summary(text, "resp", "tt") == {"slope_mv_dec": 49.826, "span_mv": 149.09}
+    assert run.parse_summary("resp tt: held=0.04..x, span_mv=1\n", "resp", "tt") is None
+
+
 def test_summary_missing_or_garbled_is_none():
     assert run.parse_summary("ls tt: a=1\n", "ls", "fs_3v0_0c") is None
     assert run.parse_summary("ls fs_3v0_0c: ngspice: Error: Transient op failed\n", "ls", "fs_3v0_0c") is None

@@ -1,0 +1,29 @@
+# Drawing the core
+
+The OTA, the switched-capacitor network and the pixel pair are drawn by `layout/hinlog_core.py`
+from the kit's PCells. These are the failures met on the way, each found by the kit's DRC deck
+(run by hand with `run_drc.py`), by `signoff extract`, or by `signoff run` on the cell's own
+configuration.
+
+- pSD.b in the OTA: PMOS units placed 0.6 um apart left their own pSD regions 0.24 um apart,
+  where the rule asks for 0.31 um. One pSD region now covers each PMOS row.
+- TGO.a in the OTA: the thick-oxide frame, drawn on the cell's bounding box, covered the left
+  substrate tie by only 0.03 um. The frame now reaches 0.3 um further on that side only, so the
+  ports on the bottom edge stay on the edge.
+- M2.b in the pixel pair: the Metal2 landing of pd, moved between the vdd line and the MOS
+  capacitor, came 0.14 um from the vdd line. It sits on the capacitor's source again.
+- Load cells in a drawn cell's own configuration: with hinlog_bias, hinlog_sink and hinlog_cal
+  listed beside hinlog_pix2 without a layout, its row failed as met on the schematic only. A
+  row of kind analog is judged only when every listed cell is drawn, so the cells' own benches
+  bias them from bench fixtures (a 1 uA source on col, the bias netlist included in the OTA's
+  deck) and list the drawn cell alone.
+
+Two things the extraction does are worth knowing when reading its netlists.
+
+- The S1 dummy in hinlog_sc has its source and drain on inm. Magic gives its source terminal
+  the area and perimeter of inm's Metal1 (as = 2.38 pm2, ps = 19.95 um, against about 0.17 pm2
+  drawn), so the extracted inm carries a few femtofarads of junction capacitance more than
+  the layout holds. That errs towards a slower loop and more droop, and every row still holds.
+- Of the two MOS capacitors of the pixel pair, whose diffusions are all on gnd, one gets the
+  whole gnd junction area and the other none. No voltage stands across that junction, so it
+  changes nothing.
