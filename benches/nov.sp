@@ -22,7 +22,7 @@ xlamp vddl vdd 0 i_amp amp_in ampb_unused hinlog_ls
 
 * DEVICE AND LOAD
 * The switch gates of hinlog_sc: S1 and S2 on az, S3 and the S1 dummy on amp.
-xnov vdd_nov 0 az_in amp_in pb az amp hinlog_nov
+xnov vdd_nov 0 az_in amp_in az amp hinlog_nov
 xs1 s1d az s1s 0 sg13_hv_nmos w=1u l=0.6u
 xs2 s2d az s2s 0 sg13_hv_nmos w=1u l=0.6u
 xs3 s3d amp s3s 0 sg13_hv_nmos w=1u l=0.6u

@@ -87,7 +87,7 @@ cwire_calln calln 0 35f
 
 * LOOP
 xota vdd 0 vref inm ota_out pb pc nb nc hinlog_ota
-xnov vdd 0 az amp pb az_switch amp_switch hinlog_nov
+xnov vdd 0 az amp az_switch amp_switch hinlog_nov
 xsc col inm sc_out vref az_switch amp_switch 0 hinlog_sc
 xcload sc_out 0 cap_cmim w=25.8u l=25.8u   $ 1 pF
 * In the amplify state inm has no DC path, so 1 Gohm stands for the charge

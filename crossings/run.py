@@ -78,8 +78,10 @@ def run(bench, corner):
     result = subprocess.run(command, capture_output=True, text=True)
     figures = parse_summary(result.stdout, bench, corner)
     if result.returncode != 0 or figures is None:
+        lead = f"{bench} {corner}: "
         lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
-        return None, (lines[-1] if lines else f"exit {result.returncode}")
+        said = [line[len(lead):] for line in lines if line.startswith(lead)]
+        return None, (said or lines or [f"exit {result.returncode}"])[-1]
     return figures, None
 
 
@@ -136,6 +138,11 @@ def table(results, corners, rows, views, revision):
 
 
 def main():
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    revision += " with uncommitted changes" if dirty else ""
     config = load(CONFIG)
     corners = config["corner"]
     common = load(config["include"])
@@ -150,11 +157,6 @@ def main():
             bench, name = futures[future]
             print(f"{bench} {name}: {'failed' if results[(bench, name)][0] is None else 'ran'}",
                   flush=True)
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    revision += " with uncommitted changes" if dirty else ""
     with open(OUTPUT, "w") as handle:
         handle.write(table(results, corners, rows, cell_views(common), revision))
     print(f"wrote {OUTPUT}")

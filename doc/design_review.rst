@@ -93,8 +93,8 @@ that covers the case now. Rows whose part is not built yet say so.
      - serious
      - A non-overlap stage at 3.3 V (``hinlog_nov``, inside ``hinlog_cds``):
        each switch line is the NOR of the other line's input and a copy of
-       that input whose fall is delayed about 34 ns by a ramp on a pb copy
-       and a MIM capacitor. The sequencer moves az and amp on the same edge
+       that input whose fall is delayed 27 to 38 ns by a ramp through a long
+       PMOS onto a MIM capacitor. The sequencer moves az and amp on the same edge
        (cycle 5), and az's switches always open first. The schedule change is
        reviewed below.
      - project rows ``openloop_corners`` (``settle``, every corner) and
@@ -157,13 +157,13 @@ and the cds bench waveforms, case by case.
      - What happens now
    * - cycle 0
      - sel and cal move, amp falls and az rises on one edge. The stage drops
-       amp's switches at once and closes az's about 34 ns later, so the loop
-       is open for 34 ns while the column steps to the new row. out can move
-       at most slew rate times 34 ns (about 0.1 V) before unity-gain feedback
+       amp's switches at once and closes az's 27 to 38 ns later, so the loop
+       is open that long while the column steps to the new row. out can move
+       at most slew rate times the gap (about 0.14 V) before unity-gain feedback
        returns, and the select settling rows include that time.
    * - cycle 5
      - az falls and amp rises on one edge (was cycle 5 and cycle 6). az's
-       switches open first and amp's close about 34 ns later. The S1 dummy,
+       switches open first and amp's close 27 to 38 ns later. The S1 dummy,
        gated by amp, still turns on only after inm is isolated, so it still
        takes its charge from inm.
    * - cycle 7

@@ -23,6 +23,20 @@ The error is -6.1 mV (tt), -2.9 mV (slow_cold) and -10.1 mV (fast_hot), the same
 for a 60 mV and a 260 mV calibration step, so it is an offset and not a gain
 error.
 
+## S1 dummy on the drawn cell
+
+With hinlog_sc drawn and extracted, the held output came out 8.9 mV (slow_cold), 11.3 mV (tt)
+and 14.9 mV (fast_hot) low, against 1.2 to 6.6 mV on the schematic, and 13.2 mV low at the
+crossing fs, 3.6 V, 70 C. The wiring couples only 0.07 fF from amp and 0.03 fF from az onto
+inm, worth about 2 mV. The rest comes from the kit's model. Schematic devices carry
+`pre_layout=1`, whose wider gate overlap let amp's rise couple charge into inm through the
+dummy, and that had hidden how little of S1's channel reaches inm. S1 opens with the OTA's
+output on its other side, so it sends less than half of its charge to inm, and the half-size
+dummy over-compensated.
+
+We cut the dummy to 0.35 um. The held-output error on the extracted cell is then -2.9 to -3.1 mV
+at the three corners and -2.5 to -3.9 mV at five crossings, from `signoff sim` of the cds bench.
+
 ## Operating point of the amplify loop in stab
 
 In the amplify state inm has no DC path. A 1 Tohm resistor from inm to the OTA

@@ -25,5 +25,20 @@ A 40-sample fpn run at slow_cold that began with the cross-coupled stage also lo
 The stage was changed while that run went on, so the later samples may have had either form.
 With the feed-forward stage and the three drawn cells extracted, all 40 samples ran through.
 
+## Ramp current
+
+The ramps first charged from a pb copy of about 1 uA, so the gap followed the bias current and
+the MIM capacitor (34 to 35 ns at the three corners). With the core extracted and at the
+crossings, the whole column then stopped with "Timestep too small" on iref inside the gap: resp
+at fast_hot and at sf, 3.6 V, 0 C 40 ns after cycle 0, and fpn sample 35 on the schematic 30 ns
+after cycle 5. fpn has no co-simulation, so the sequencer was not the cause. When a ramp starts,
+its switch pulls the node under the pb-gated source from vdd toward 0 V, and that edge reaches
+pb through the gate-drain capacitance and through the bias block to iref, where the bias
+resistors' model already runs near its voltage limit.
+
+The ramps now charge through a long PMOS (0.3/20 um) whose gate is on gnd, onto 4.5 x 4.5 um
+MIM capacitors, and the stage has no bias port. The gap now follows the process more, 26.6 ns
+(fast_hot) to 38.1 ns (slow_cold), and no bias line moves with it.
+
 These figures come from schematic runs of the nov and cds benches with `signoff sim`, at the
 three corners of `signoff/hinlog.toml` and at the crossing of `crossings/hinlog_crossings.toml`.
