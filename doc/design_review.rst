@@ -91,12 +91,12 @@ that covers the case now. Rows whose part is not built yet say so.
        the column jumped 0.18 to 0.29 V when amp closed, and resp stopped at
        that edge at fs, 3.6 V, 70 C.
      - serious
-     - A non-overlap stage at 3.3 V (``hinlog_nov``, inside ``hinlog_cds``):
-       each switch line is the NOR of the other line's input and a copy of
-       that input whose fall is delayed 27 to 38 ns by a ramp through a long
-       PMOS onto a MIM capacitor. The sequencer moves az and amp on the same edge
-       (cycle 5), and az's switches always open first. The schedule change is
-       reviewed below.
+     - A break-before-make stage at 3.3 V (``hinlog_nov``, inside
+       ``hinlog_cds``): az follows the inverse of amp's input, and amp is the
+       NOR of az's input and a copy of it whose fall is delayed 27 to 38 ns by
+       a ramp through a long PMOS onto a MIM capacitor. The sequencer moves az
+       and amp on the same edge (cycle 5), az's switches open at once and
+       amp's close after the delay. The schedule change is reviewed below.
      - project rows ``openloop_corners`` (``settle``, every corner) and
        ``openloop_samples`` (``fpn``, 40 samples), both at most 150 mV;
        ``nov_gap`` (10 to 100 ns, every corner); ``resp`` at every crossing
@@ -156,11 +156,11 @@ and the cds bench waveforms, case by case.
    * - Event
      - What happens now
    * - cycle 0
-     - sel and cal move, amp falls and az rises on one edge. The stage drops
-       amp's switches at once and closes az's 27 to 38 ns later, so the loop
-       is open that long while the column steps to the new row. out can move
-       at most slew rate times the gap (about 0.14 V) before unity-gain feedback
-       returns, and the select settling rows include that time.
+     - sel and cal move, amp falls and az rises on one edge. The stage opens
+       amp's switches and closes az's within about a nanosecond of each other,
+       in either order, as in the plan. A first stage that delayed az here too
+       left the loop open for 30 ns while the column stepped to the new row,
+       and the closing step stalled the solver (``doc/notes/nonoverlap.md``).
    * - cycle 5
      - az falls and amp rises on one edge (was cycle 5 and cycle 6). az's
        switches open first and amp's close 27 to 38 ns later. The S1 dummy,
@@ -173,15 +173,16 @@ and the cds bench waveforms, case by case.
      - The sequencer holds az high and amp low, so the stage holds az's
        switches closed and amp's open. The stage has no loop and one
        operating point, so it needs no start-up.
+   * - sequencer's amp line
+     - The sequencer drives amp as the inverse of az at every edge. The stage
+       takes az's line from amp's input and amp's line from az's input, so
+       each switch line opens on the edge of the other shifter.
    * - shifter skew
-     - The gap is the delay less the skew between the az and amp shifters
-       (about 1 ns), because each line waits for the other's input, not for
-       the other line.
+     - At cycle 5 the gap is the delay less the skew between the az and amp
+       shifters (about 1 ns). At cycle 0 the skew sets which line moves first,
+       which does not matter there.
    * - vddl down
      - The shifter outputs come up in any state. With both low, both switch
-       lines close after the delay and tie out to vref through S1, S2 and S3
-       while nothing is read; the datasheet asks for vddl before vdd.
+       lines close and tie out to vref through S1, S2 and S3 while nothing is
+       read; the datasheet asks for vddl before vdd.
 
-The sequencer still drives amp as a line of its own, equal to the inverse of
-az at every edge. The stage uses both lines, so each switch line opens on its
-own input without waiting for the other shifter.

@@ -19,7 +19,7 @@ xs3 f amp out gnd sg13_hv_nmos w=1u l=0.6u
 * cancels only part of the injection. Amp rises after the non-overlap gap, when
 * inm is isolated. S1 opens with out on its other side, so less than half of its
 * channel goes to inm, and on the drawn cell a half-size dummy left the held
-* output 9 to 15 mV low. At 0.35 um it is within 4 mV at every corner.
+* output 9 to 15 mV low. At 0.35 um it is within about 4 mV.
 xs1_dummy inm amp inm gnd sg13_hv_nmos w=0.35u l=0.6u   $ about a third of s1
 * Node f needs no dummy, because the result is the charge held on inm and f is
 * driven again by out before it is read.

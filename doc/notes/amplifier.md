@@ -34,8 +34,9 @@ dummy, and that had hidden how little of S1's channel reaches inm. S1 opens with
 output on its other side, so it sends less than half of its charge to inm, and the half-size
 dummy over-compensated.
 
-We cut the dummy to 0.35 um. The held-output error on the extracted cell is then -2.9 to -3.1 mV
-at the three corners and -2.5 to -3.9 mV at five crossings, from `signoff sim` of the cds bench.
+We cut the dummy to 0.35 um. The held-output error on the extracted cell was then -2.9 to -3.1 mV
+at the three corners and -2.5 to -3.9 mV at five crossings, and -2.2 to +0.1 mV at the corners
+once az was driven by a single inverter, from `signoff sim` of the cds bench.
 
 ## Operating point of the amplify loop in stab
 

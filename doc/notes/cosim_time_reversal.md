@@ -22,7 +22,7 @@ The shim is not immune, though. It still prints "XSPICE time is behind vtime" wh
 rejects a step just after a clock edge, and the first whole column printed it at cycles 6 and 7
 of its lines, where the amplifier closed its loop after 488 ns open and took a hard step. At fs,
 3.6 V, 70 C that step ended the resp run with "Timestep too small" (design review, L1). Since
-the non-overlap stage closes the loop 27 to 38 ns after auto-zero ends, resp at tt runs through and
+the break-before-make stage closes the loop 27 to 38 ns after auto-zero ends, resp at tt runs through and
 prints the message no more.
 
 The errors and the held output come from schematic runs of the resp bench with `signoff sim` at tt, slow_cold and fast_hot, and from copies of its slow_cold deck run to 40 us. The last paragraph rests on the design review's runs and on a resp run at tt with `signoff sim` after the non-overlap stage, with hinlog_sc and hinlog_pix2 extracted; the crossings table gives resp at eight more conditions.

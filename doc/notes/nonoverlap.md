@@ -40,5 +40,19 @@ The ramps now charge through a long PMOS (0.3/20 um) whose gate is on gnd, onto 
 MIM capacitors, and the stage has no bias port. The gap now follows the process more, 26.6 ns
 (fast_hot) to 38.1 ns (slow_cold), and no bias line moves with it.
 
+## Break before make at cycle 5 only
+
+The whole column still stopped on iref at the moment a loop closed: resp at sf, 3.0 V, 0 C 35 ns
+after cycle 5, and resp at slow_cold on the schematic 39 ns after cycle 0. At cycle 0 the stage
+held az open for the whole delay after amp had opened, so the loop stayed open while the column
+stepped to the new row. inm took up to half of that step through Cin, the OTA slewed open loop,
+and S1 then shorted out to inm in one hard step.
+
+The line schedule asks for break before make only at the end of auto-zero. At cycle 0 either
+order is safe, because an overlap of S2 and S3 only ties out to vref while Cf is reset. az now
+follows the inverse of amp_in and switches at once on both edges, and only amp waits for the
+delayed copy of az_in. The gap at cycle 5 is 26.7 to 38.3 ns at the three corners, and at
+cycle 0 az closes 1.0 to 1.3 ns after amp opens. The stage is also half as large.
+
 These figures come from schematic runs of the nov and cds benches with `signoff sim`, at the
 three corners of `signoff/hinlog.toml` and at the crossing of `crossings/hinlog_crossings.toml`.
