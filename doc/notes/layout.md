@@ -21,8 +21,8 @@ configuration.
 Two things the extraction does are worth knowing when reading its netlists.
 
 - The S1 dummy in hinlog_sc has its source and drain on inm. Magic gives its source terminal
-  the area and perimeter of inm's Metal1 (as = 2.38 pm2, ps = 19.95 um, against about 0.17 pm2
-  drawn), so the extracted inm carries a few femtofarads of junction capacitance more than
+  the area and perimeter of inm's Metal1 (as = 2.38 pm2, ps = 19.95 um, against 0.12 pm2 on
+  its drain), so the extracted inm carries a few femtofarads of junction capacitance more than
   the layout holds. That errs towards a slower loop and more droop, and every row still holds.
 - Of the two MOS capacitors of the pixel pair, whose diffusions are all on gnd, one gets the
   whole gnd junction area and the other none. No voltage stands across that junction, so it
