@@ -146,8 +146,9 @@ that covers the case now. Rows whose part is not built yet say so.
 Line schedule after L1
 ----------------------
 
-The new schedule was reviewed by reading the sequencer, the non-overlap stage
-and the cds bench waveforms, case by case.
+The new schedule was reviewed by reading the sequencer, the break-before-make
+stage and the cds and nov bench waveforms, case by case. The times below come
+from the nov bench at the three corners (``signoff sim``, schematic stage).
 
 .. list-table::
    :header-rows: 1
