@@ -2,11 +2,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 DRAWN := hinlog_ota hinlog_sc hinlog_pix2
 
-.PHONY: all deps test check signoff frame crossings layout layout-plots clean
+.PHONY: all deps test check signoff frame crossings records layout layout-plots clean
 
 all: rtl
 
 include rtl.mk
+include flow/flow.mk
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check pytest matplotlib klayout==0.30.12
@@ -43,6 +44,10 @@ frame: deps rtl layout
 # CROSSINGS (outside CI)
 crossings: rtl layout
 	$(PYTHON) crossings/run.py
+
+# MODEL RECORDS (outside CI)
+records: rtl
+	$(PYTHON) records/run.py
 
 clean:
 	rm -rf build

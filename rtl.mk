@@ -1,6 +1,7 @@
 RTL_BUILD := build/rtl
 SEQ_SOURCES := rtl/hinlog_seq.sv
 SEQ_BENCH := tests/seq/hinlog_seq_tb.sv
+SEQ_MODEL_BENCH := tests/seq/hinlog_seq_model_tb.sv
 
 .PHONY: rtl seq-test seq-figures
 
@@ -21,8 +22,14 @@ $(RTL_BUILD)/hinlog_seq_tb.vvp: $(SEQ_SOURCES) $(SEQ_BENCH)
 	mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -o $@ $(SEQ_SOURCES) $(SEQ_BENCH)
 
-seq-test: $(RTL_BUILD)/hinlog_seq_tb.vvp
-	vvp -n $<
+$(RTL_BUILD)/hinlog_seq_model_tb.vvp: $(SEQ_SOURCES) model/hinlog_col.sv $(SEQ_MODEL_BENCH)
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -o $@ $(SEQ_SOURCES) model/hinlog_col.sv $(SEQ_MODEL_BENCH)
 
-seq-figures: $(RTL_BUILD)/hinlog_seq_tb.vvp
-	vvp -n $< +figures_only
+seq-test: $(RTL_BUILD)/hinlog_seq_tb.vvp $(RTL_BUILD)/hinlog_seq_model_tb.vvp
+	vvp -n $(RTL_BUILD)/hinlog_seq_tb.vvp
+	vvp -n $(RTL_BUILD)/hinlog_seq_model_tb.vvp
+
+seq-figures: $(RTL_BUILD)/hinlog_seq_tb.vvp $(RTL_BUILD)/hinlog_seq_model_tb.vvp
+	vvp -n $(RTL_BUILD)/hinlog_seq_tb.vvp +figures_only
+	vvp -n $(RTL_BUILD)/hinlog_seq_model_tb.vvp +figures_only

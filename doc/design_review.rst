@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed, and the findings were folded
 into it. A second reading of the plan added two more cases (S1, S2). The first
 whole column was reviewed in turn (L1 to L5). Each row names the test or run
-that covers the case now. Rows whose part is not built yet say so.
+that covers the case now.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,11 @@ that covers the case now. Rows whose part is not built yet say so.
      - The column model had no kick term, so its slope would miss the
        transistors' by more than 3%.
      - serious
-     - The model carries the kick, fitted from a short select transient.
-     - ``model_slope``, not built yet (listed in ``signoff/pending``)
+     - The model carries the kick, fitted from a short select transient at
+       10 pA, and relaxes pd as exp(-t (Iph + Idark) / (C NUT)) with its
+       large-signal form. A 0.5 nA select in the same run checks the decay.
+     - ``model_slope`` (model bench, every corner), which also prints
+       ``kick_mv`` and ``kick_decay_error_mv``
    * - R3
      - Recovery was measured against a level taken after select, which the
        kick had already moved.
@@ -52,17 +55,20 @@ that covers the case now. Rows whose part is not built yet say so.
      - serious
      - Reset holds az high; az rises and amp falls on the same edge; break
        before make only at the end of auto-zero.
-     - row 0 inside every ``resp`` and ``frame`` fit; the sequencer's own
-       testbench (``tests/seq``); the locked ``seq_bench`` row is not built
-       yet
+     - row 0 inside every ``resp`` and ``frame`` fit; ``seq_schedule`` and
+       ``seq_bench`` (the sequencer's testbench and the bench around the
+       column model, with a reset in mid-frame); ``gate_schedule`` and
+       ``gate_bench`` on the routed netlist
    * - R6
      - valid fell on the edge at which the next line moves out, and was high
        in the first frame after a reset.
      - serious
      - valid rises at cycle 11, falls at cycle 63, and stays low through the
        first frame after reset.
-     - the sequencer's own testbench (``tests/seq``); ``hold_droop_mv`` of
-       ``resp`` and ``frame`` reads out at cycle 63
+     - ``seq_schedule``; ``seq_bench``, which counts a valid inside the
+       first frame after a reset and checks the held output as valid rises
+       and at cycle 62; ``hold_droop_mv`` of ``resp`` and ``frame`` reads
+       out at cycle 63
    * - R7
      - Settling arithmetic: seven time constants of 150 ns already exceed
        1 us, and the amplify loop is slower than the auto-zero loop.

@@ -1,0 +1,147 @@
+// Real-number model of the hinlog column, from the pixels to the held output.
+`timescale 1ns / 1ps
+
+module hinlog_col #(
+    // defaults: the model bench's fit at tt, rounded
+    parameter real TEMP_C    = 27.0,
+    parameter real VREF      = 1.2,           // V
+    parameter real PD0       = 2.4501,        // V, pd at 1 nA
+    parameter real NUT       = 25.763e-3,     // V, load's slope factor times UT
+    parameter real ISPEC     = 49.03e-6,      // A, load's specific current
+    parameter real CPD       = 57.11e-15,     // F, pd node, selected
+    parameter real KICK      = -1.251e-3,     // V, pd step at select
+    parameter real COL0      = 1.5211,        // V, column at pd = PD0
+    parameter real SF_GAIN   = 0.85606,       // follower gain at PD0
+    parameter real SF_CURV   = -1.48e-3,      // 1/V, follower's second-order term
+    parameter real ICAL      = 100.69e-9,     // A
+    parameter real CIN_CF    = 0.97091,       // Cin/Cf with the inm parasitic
+    parameter real A0        = 6868.0,        // OTA DC gain
+    parameter real OFFSET    = 6.592e-3,      // V, held-output offset from switch injection
+    parameter real TAU_AMP   = 48.43e-9,      // s, closed-loop settling
+    parameter real STEP_NS   = 5.0            // ns, amplifier update step
+) (
+    input  logic [31:0] sel,
+    input  logic [31:0] cal,
+    input  logic        az,
+    input  logic        amp,
+    input  logic        calen,
+    output real         col,
+    output real         out
+);
+
+    localparam real IDARK = 0.5e-12 * 2.0 ** ((TEMP_C - 70.0) / 8.0);  // bench photodiode
+    localparam real GAIN  = CIN_CF / (1.0 + (1.0 + CIN_CF) / A0);
+
+    // PIXEL LAW
+    // Weak-inversion load with its gate and drain at vdd, EKV to first order in
+    // the inversion coefficient.
+    function automatic real pd_level(input real current);
+        return PD0 - NUT * $ln(current / 1e-9) - NUT * $sqrt(current / ISPEC);
+    endfunction
+
+    // Large-signal relaxation of pd towards its level, exact for an exponential
+    // load: C dpd/dt = I (exp((level - pd) / NUT) - 1), with tau = C NUT / I.
+    function automatic real pd_relax(input real start, input real current, input real seconds);
+        real level, tau, y0;
+        level = pd_level(current);
+        tau   = CPD * NUT / current;
+        y0    = $exp((start - level) / NUT);
+        return level + NUT * $ln(1.0 + (y0 - 1.0) * $exp(-seconds / tau));
+    endfunction
+
+    function automatic real follower(input real pd);
+        return COL0 + SF_GAIN * (pd - PD0) + SF_CURV * (pd - PD0) ** 2;
+    endfunction
+
+    // Settled held output of a pixel read right after a long time at its own level.
+    function automatic real held_expected(input real photocurrent, input real az_seconds);
+        real dark_level, signal, calibrated;
+        dark_level = pd_level(photocurrent + IDARK);
+        signal     = pd_relax(dark_level + KICK, photocurrent + IDARK, az_seconds);
+        calibrated = pd_level(photocurrent + IDARK + ICAL);
+        return OFFSET + GAIN * (follower(signal) - follower(calibrated));
+    endfunction
+
+    // PIXEL STATE
+    real     photo [0:31];     // A, photocurrent
+    real     pd    [0:31];     // V, at time since
+    realtime since [0:31];
+    real     current_in [0:31];
+
+    // The calibration sink is shared between the pixels whose switch is on, and
+    // the keeper takes its share while calen is low.
+    function automatic real pixel_current(input int k);
+        int sharing;
+        sharing = $countones(cal) + (calen ? 0 : 1);
+        return photo[k] + IDARK + (cal[k] ? ICAL / sharing : 0.0);
+    endfunction
+
+    function automatic real pd_now(input int k);
+        return pd_relax(pd[k], current_in[k], ($realtime - since[k]) * 1e-9);
+    endfunction
+
+    task automatic advance(input int k);
+        pd[k]    = pd_now(k);
+        since[k] = $realtime;
+    endtask
+
+    task automatic set_light(input int k, input real amps);
+        advance(k);
+        photo[k]      = amps;
+        current_in[k] = pixel_current(k);
+    endtask
+
+    // pd at its own level, as after a long time in the dark of the frame
+    task automatic settle(input int k);
+        pd[k]    = pd_level(current_in[k]);
+        since[k] = $realtime;
+    endtask
+
+    initial begin
+        for (int k = 0; k < 32; k++) begin
+            photo[k]      = 1e-9;
+            current_in[k] = photo[k] + IDARK;
+            pd[k]         = pd_level(current_in[k]);
+            since[k]      = 0.0;
+        end
+    end
+
+    // SELECT AND CALIBRATION EDGES
+    logic [31:0] sel_last = '0;
+
+    always @(sel or cal or calen) begin
+        for (int k = 0; k < 32; k++) begin
+            advance(k);
+            if (sel[k] && !sel_last[k]) pd[k] += KICK;
+            if (!sel[k] && sel_last[k]) pd[k] -= KICK;
+            current_in[k] = pixel_current(k);
+        end
+        sel_last = sel;
+    end
+
+    // COLUMN AND AMPLIFIER
+    // The highest selected follower holds the line; with none selected the sink
+    // pulls it to ground.
+    real sampled = 0.0;        // column at the end of auto-zero
+    real target;
+
+    initial out = VREF;
+
+    always begin
+        #(STEP_NS);
+        col = 0.0;
+        for (int k = 0; k < 32; k++)
+            if (sel[k] && follower(pd_now(k)) > col) col = follower(pd_now(k));
+
+        if (az) begin
+            sampled = col;
+            target  = VREF;
+        end else if (amp) begin
+            target = VREF + OFFSET + GAIN * (sampled - col);
+        end else begin
+            target = out;      // open loop for the non-overlap gap
+        end
+        out = target + (out - target) * $exp(-STEP_NS * 1e-9 / TAU_AMP);
+    end
+
+endmodule
