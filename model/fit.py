@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from figures import FigureError, log_fit  # noqa: E402
+from figures import BAND_V, FigureError, last_outside, log_fit  # noqa: E402
 
 MODEL = ROOT / "model"
 TCLK = 488.28125e-9
@@ -225,16 +225,16 @@ def fit_deviation_mv(currents, held):
     return log_fit(list(currents), list(held))[1]
 
 
-def recovery_us(trace, cal_end, level, band=2e-3):
-    """Last time after cal_end that pd is outside level +- band, from cal_end, in us.
+def recovery_us(trace, cal_end, level):
+    """Time from cal_end to the last time pd is outside 2 mV of level, in us.
 
-    trace holds (time in ns, pd) pairs in time order.
+    trace holds (time in ns, pd) pairs in time order; pd must end inside the band.
     """
-    after = [(time, pd) for time, pd in trace if time >= cal_end]
-    if not after or abs(after[-1][1] - level) > band:
+    if len(trace) < 2 or abs(trace[-1][1] - level) > BAND_V:
         raise FitError("pd has not come back within the trace")
-    outside = [time for time, pd in after if abs(pd - level) > band]
-    return (outside[-1] - cal_end) / 1e3 if outside else 0.0
+    times = [time for time, pd in trace]
+    values = [pd for time, pd in trace]
+    return (last_outside(times, values, cal_end, times[-1], level) - cal_end) / 1e3
 
 
 def record(run, params):

@@ -121,10 +121,11 @@ def test_recovery_of_an_exponential():
 
 
 def test_recovery_takes_the_last_excursion():
+    # the last excursion re-enters the 2 mV band at 2.8 us, above or below
     trace = [(0.0, 2.49), (1e3, 2.5), (2e3, 2.51), (3e3, 2.5), (4e3, 2.5)]
-    assert fit.recovery_us(trace, 0.0, 2.5) == pytest.approx(2.0)
+    assert fit.recovery_us(trace, 0.0, 2.5) == pytest.approx(2.8)
     trace = [(0.0, 2.51), (1e3, 2.5), (2e3, 2.49), (3e3, 2.5)]
-    assert fit.recovery_us(trace, 0.0, 2.5) == pytest.approx(2.0)
+    assert fit.recovery_us(trace, 0.0, 2.5) == pytest.approx(2.8)
 
 
 def test_recovery_that_never_ends_fails():
