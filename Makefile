@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 DRAWN := hinlog_ota hinlog_sc hinlog_pix2
 
-.PHONY: all deps test check signoff frame crossings records layout layout-plots clean
+.PHONY: all deps test check signoff frame crossings records datasheet-plots layout layout-plots clean
 
 all: rtl
 
@@ -48,6 +48,11 @@ crossings: rtl layout
 # MODEL RECORDS (outside CI)
 records: rtl
 	$(PYTHON) records/run.py
+
+# DATASHEET PLOTS (from a signoff run folder and the records)
+RUN ?= build/signoff/hinlog
+datasheet-plots: deps
+	$(PYTHON) benches/plot_datasheet.py $(RUN) build/records doc
 
 clean:
 	rm -rf build

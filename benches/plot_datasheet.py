@@ -47,10 +47,11 @@ def held_output(run, folder):
         axes.semilogx(currents, [row[2] * 1e3 for row in rows], "o-", markersize=4,
                       color=COLOURS[corner], label=f"{corner}, {slope:.1f} mV/dec")
         model = os.path.join(run, "spec", "model", corner, "model.log")
-        held = figures.read_rows(model, "held", 4) if os.path.isfile(model) else []
-        if held:
-            axes.semilogx([row[1] for row in held], [row[2] * 1e3 for row in held], "x",
-                          color=COLOURS[corner], markersize=6)
+        held = [line.split() for line in open(model) if line.startswith("held ")]
+        if len(held) != len(rows):
+            raise figures.FigureError(f"{model}: {len(held)} held rows, wanted {len(rows)}")
+        axes.semilogx([float(row[2]) for row in held], [float(row[3]) * 1e3 for row in held], "x",
+                      color=COLOURS[corner], markersize=6)
     axes.set_xlabel("photocurrent (A)")
     axes.set_ylabel("out - vref (mV)")
     axes.set_title("held output, whole column (o) and model (x)", fontsize=9)

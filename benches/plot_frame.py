@@ -28,7 +28,7 @@ def main(held, picture):
                   linewidth=1, label=f"fit {slope:.1f} mV/dec")
     axes.set_xlabel("photocurrent (A)")
     axes.set_ylabel("out - vref (mV)")
-    axes.set_title(f"frame at tt, schematic: deviation {deviation:.1f} mV, span {span:.0f} mV",
+    axes.set_title(f"frame at tt, extracted core: deviation {deviation:.1f} mV, span {span:.0f} mV",
                    fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module hinlog_col #(
-    // defaults: the model bench's fit at tt, rounded
+    // defaults: the model bench's fit at tt in the CI run of ae6fe4c, rounded
     parameter real TEMP_C    = 27.0,
     parameter real VREF      = 1.2,           // V
     parameter real PD0       = 2.4501,        // V, pd at 1 nA

@@ -49,10 +49,10 @@ def main():
     config = tomllib.loads(pathlib.Path(CONFIG).read_text())
     corners = [corner for corner in config["corner"]]
     names = [corner["name"] for corner in corners]
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip(names, pool.map(run, names)))
     revision = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
                               text=True).stdout.strip() or "unknown"
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results = dict(zip(names, pool.map(run, names)))
 
     lines = [
         "# Model records",

@@ -1,0 +1,345 @@
+# hinlog column datasheet
+
+hinlog is one column of a logarithmic machine-vision image sensor on IHP SG13G2. Each of its
+32 pixels loads a photodiode with a weak-inversion NMOS whose gate is at the supply, so the
+photodiode node falls by UT ln10 per decade of photocurrent and the pixel never integrates or
+resets. A row is read by a calibration-current correlated double sample: the auto-zeroed
+amplifier stores the selected pixel's signal level, 100 nA are then switched into the same
+photodiode, and the amplifier holds the difference. The pixel's threshold and current-scale
+errors are the same in both levels, so they cancel, and the held output rises above vref by
+about 47 mV for every decade that the photocurrent falls, from 10 nA down to 10 pA.
+
+All analog devices are sg13_hv transistors, cap_cmim capacitors and rhigh resistors at 3.3 V.
+The logic is a sequencer in sg13g2_stdcell at 1.2 V, and 67 level shifters carry its outputs to
+the 3.3 V switches. The OTA, its capacitors and switches, and the pixel pair are drawn; the
+figures below simulate their extracted netlists inside the whole column.
+
+## Block diagram
+
+```
+ pd0..pd31 (photodiodes, 10 fF)
+   |
+ [16 x hinlog_pix2] ==col===========+==[hinlog_sink 1 uA]
+   |  sel[k]  cal[k]   \            |
+   |                    \==calln==[hinlog_cal 100 nA + keeper]
+   |                                |
+   |                        [hinlog_sc: Cin, Cf, S1-S3] + [hinlog_ota] --out--> 1 pF
+   |                                |  az, amp
+   |                          [hinlog_nov]
+   |                                |
+ [67 x hinlog_ls] <== sel cal az amp calen <== [hinlog_seq] <== clk 2.048 MHz, rst_n
+                     [hinlog_bias] <== iref 1 uA        vref 1.2 V through 1 kohm
+```
+
+| block | function |
+|---|---|
+| `hinlog_pix2` | two pixels, mirrored about the shared column line: load (6/0.6 um), follower (0.5/0.45 um), select and calibration switches, 30 fF MOS capacitor on pd |
+| `hinlog_sink` | cascoded 1 uA sink on the column line, compliance about 0.2 V |
+| `hinlog_cal` | cascoded 100 nA sink (ten units in series) and a keeper that holds calln at a calibrated pixel's level between calibrations |
+| `hinlog_ota` | single-stage folded cascode, PMOS input pair, 77 dB, 6 MHz into the column's load |
+| `hinlog_sc` | Cin and Cf (identical cap_cmim units), S1 and S2 on az, S3 on amp, S1 dummy |
+| `hinlog_nov` | break before make at the end of auto-zero: amp closes 27 to 38 ns after az opens |
+| `hinlog_ls` | cross-coupled level shifter from 1.2 V to 3.3 V, no static current |
+| `hinlog_bias` | cascoded copies of the 1 uA reference for the sink, the cal source and the OTA |
+| `hinlog_seq` | row select, auto-zero, calibration and valid, 2.048 MHz |
+
+## Line timing
+
+A line is 64 clocks of 2.048 MHz (31.25 us), and 32 lines make the 1 ms frame. Cycle n is the
+n-th rising clock edge after the line began.
+
+```
+cycle      0         5  7        11                                       63 | 0
+sel[k]   __/---------------------------------------------------------------\___
+az       __/---------\______________________________________________________/--
+amp      --\__________/-----------------------------------------------------\__   (27 to 38 ns after az)
+cal[k]   ______________/----------------------------------------------------\___
+valid    __________________________/------------------------------------\______
+out        auto-zero | amplify: signal level less calibration level, held  |
+```
+
+| cycle | event |
+|---|---|
+| 0 | the previous row's sel and cal fall and this row's sel rises; az rises and amp falls |
+| 5 | az falls, and `hinlog_nov` closes amp's switch 27 to 38 ns later; Cin holds the signal level |
+| 7 | cal[k] and calen rise: 100 nA enter the pixel |
+| 11 | valid rises, 1.95 us after calibration started |
+| 63 | valid falls, one clock before the next line moves the output |
+
+## Ports
+
+| port | direction | level | range |
+|---|---|---|---|
+| vdd | supply | 3.3 V | 3.0 to 3.6 V |
+| vddl | supply | 1.2 V | 1.08 to 1.32 V, logic and the shifters' inputs |
+| gnd | supply | 0 V | |
+| iref | current input | into the bias block from vdd | 1 uA |
+| vref | input | 1.2 V through 1 kohm | OTA common mode and zero of the held output |
+| pd0 to pd31 | analog | photodiode nodes | 10 pA to 10 nA; 2.21 to 2.95 V at 10 pA over the corners |
+| out | analog output | vref plus the held difference | 52 to 233 mV above vref when settled, over the corners; 1 pF load |
+| clk | input | 1.2 V logic | 2.048 MHz |
+| rst_n | input | 1.2 V logic | asynchronous assertion, released through two flip-flops |
+| valid | output | 1.2 V logic | high from cycle 11 to 63 of a line while out is held, low through the first frame after reset |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply vdd | 3.0 to 3.6 V |
+| logic supply vddl | 1.2 V (1.08 to 1.32 V) |
+| temperature | 0 to 70 C |
+| reference current | 1 uA into iref |
+| vref | 1.2 V through 1 kohm |
+| clock | 2.048 MHz, line 31.25 us, frame 1 ms |
+| photocurrent | 10 pA to 10 nA; dark current of the photodiode model 0.5 pA at 70 C, halving every 8 K |
+| output load | 1 pF (the next stage's sampling capacitor) |
+
+## Results
+
+The sign-off corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, passives wcs) and
+fast_hot (ff, 3.6 V, 70 C, passives bcs). Each figure is the worst over the corners or over 40
+fixed-seed mismatch samples at slow_cold, that is, the one nearest its limit, with where it
+occurred and its margin to that limit.
+
+- Extracted core, model and logic: `bash .ci/run` on commit ae6fe4c in a fresh clone with an
+  empty HOME, on an 8-core machine (2026-12-23); the four configurations end in SIGNOFF PASS.
+  hinlog_ota, hinlog_sc and hinlog_pix2 are simulated from their capacitance-only extractions;
+  bias, sink, cal source, level shifters and the break-before-make stage are not drawn and stay
+  schematic, and the column wire outside the drawn cells is a 35 fF estimate on col and on
+  calln.
+- Schematic: `signoff sim signoff/hinlog.toml` with every bench and `--schematic` on commit
+  4d088fa, whose circuits are the same.
+- Kit: IHP SG13G2 open PDK 0.3.0 as installed under `$PDK_ROOT`, ngspice 45, signoff 1.6c.
+- Plots: `make datasheet-plots` (`benches/plot_datasheet.py`) from the folder of the CI run
+  above and from `make records`; the records come from the model with parameters fitted on the
+  extracted core.
+
+| row | limit | schematic | extracted core | margin | unit |
+|---|---|---|---|---|---|
+| slope | 35 to 65 | 56.5 (fast_hot) | 44.0 (slow_cold) | 9.0 | mV/dec |
+| linearity | at most 12 | 0.62 (tt) | 0.71 (tt) | 11.3 | mV |
+| span | 105 to 195 | 169 (fast_hot) | 132 (slow_cold) | 27 | mV |
+| frame, 32 rows at tt | at most 12 | 0.77 | 0.94 | 11.1 | mV |
+| fpn_10p, sigma | at most 4 | 0.67 | 0.69 | 3.3 | mV |
+| fpn_1n, sigma | at most 4 | 0.55 | 0.53 | 3.5 | mV |
+| fpn_10n, sigma | at most 4 | 0.49 | 0.45 | 3.5 | mV |
+| fpn_raw, sigma before correction | reported | 13.3 | 13.6 | | mV |
+| col_headroom at 110 nA | at least 400 | 1022 (sample 24) | 1023 (sample 9) | 623 | mV |
+| sink_saturated | at least 0 | 816 (sample 24) | 818 (sample 9) | 818 | mV |
+| settle_col_select | at most 1000 | 97 (fast_hot) | 99 (fast_hot) | 901 | ns |
+| settle_col_cal | at most 1000 | 291 (fast_hot) | 396 (fast_hot) | 604 | ns |
+| settle_out_select | at most 1000 | 125 (fast_hot) | 130 (fast_hot) | 870 | ns |
+| settle_out_cal | at most 1000 | 418 (fast_hot) | 506 (fast_hot) | 494 | ns |
+| recovery at 10 pA | at most 1000 | 431 (fast_hot) | 442 (fast_hot) | 558 | us |
+| power at tt | at most 60 | 40.3 | 40.3 | 19.7 | uW |
+| stability, auto-zero loop | at least 60 | 77.5 (fast_hot) | 76.5 (fast_hot) | 16.5 | deg |
+| noise at 10 pA, estimate (stretch) | at most 1 | 0.47 (fast_hot) | 0.45 (fast_hot) | 0.55 | mV rms |
+| model_slope, model against transistors | at most 3 | | 0.22 (fast_hot) | 2.78 | % |
+| seq_bench, model and RTL | 0 | | 0 | | errors |
+| seq_reset, RTL | 0 | | 0 | | outputs |
+| seq_route, routed netlist | 0 | | 0 | | violations |
+| seq_setup_slow, 5% derate | at least 0 | | 9.10 | 9.10 | ns |
+| seq_hold_slow, 5% derate | at least 0 | | 0.341 | 0.341 | ns |
+| seq_setup_fast, 5% derate | at least 0 | | 9.62 | 9.62 | ns |
+| seq_hold_fast, 5% derate | at least 0 | | 0.113 | 0.113 | ns |
+
+The model row compares the column model with the transistors' reduced column on the same
+seven rows at the same corner, inside one run of the model bench. The sequencer rows come from
+Icarus and from the stock OpenROAD flow, where no transistor corner applies. signoff calls the
+extracted figures "met on the schematic" because the undrawn blocks are schematic in the same
+benches.
+
+The project's own rows, from the same runs:
+
+| row | limit | schematic | extracted core | unit | what it bounds |
+|---|---|---|---|---|---|
+| kick_pd | at most 4 | 2.42 (fast_hot) | 1.49 (fast_hot) | mV | select kick on pd |
+| kick_drift_500p | at most 2 | 0.55 (fast_hot) | 0.11 (fast_hot) | mV | column drift after select |
+| kick_drift_300p | at most 2 | 0.41 (fast_hot) | 0.24 (fast_hot) | mV | column drift after select |
+| openloop_corners | at most 150 | 70 (fast_hot) | 54 (fast_hot) | mV | out during the break before make |
+| openloop_samples | at most 150 | 62 (sample 20) | 44 (sample 17) | mV | the same over the 40 samples |
+| slope_spread, sigma (stretch) | reported | 0.11 | 0.13 | mV/dec | slope over the 40 samples |
+| nov_gap | 10 to 100 | 26.7 (fast_hot) | 26.7 (fast_hot) | ns | break before make |
+| ls_delay | at most 20 | 2.25 (slow_cold) | 2.25 (slow_cold) | ns | level shifter |
+| ls_swing | at least 99 | 100 | 100 | % of vdd | level shifter |
+| ls_gate_stress, fast_hot | at most 1.5 | 0 | 0 | V | hv devices under 0.6 um in the shifter (there are none) |
+| pix_slope_pd | 50 to 72 | 54.3 (slow_cold) | 54.3 (slow_cold) | mV/dec | pixel at DC |
+| pix_load_ic | at most 0.1 | 0.042 (slow_cold) | 0.042 (slow_cold) | | pixel load at 110 nA |
+| sink_current | 0.95 to 1.05 | 0.984 (slow_cold) | 0.984 (slow_cold) | uA | bias copy |
+| cal_current | 90 to 110 | 102 (fast_hot) | 102 (fast_hot) | nA | bias copy |
+| ota_current | 6 to 9 | 8.09 (fast_hot) | 8.09 (fast_hot) | uA | bias copy |
+| cds_error | -15 to 15 | 12.3 (fast_hot) | -2.2 (slow_cold) | mV | held-output offset |
+| stability_amp | at least 60 | 86.3 (fast_hot) | 87.5 (fast_hot) | deg | amplify loop |
+| model_ical | 90 to 110 | | 102.3 (fast_hot) | nA | calibration current as the model bench fits it |
+| seq_schedule | 0 | | 0 | errors | sequencer outputs against the line schedule |
+| gate_schedule, gate_reset, gate_bench | 0 | | 0, 0, 0 | | both testbenches on the routed netlist |
+
+The schematic devices carry the kit model's estimated overlap and fringe capacitance, which
+the extraction replaces, so the kick and the held-output offset read larger on the schematic.
+
+![held output against photocurrent](held_output.png)
+
+## Headroom
+
+At slow_cold (3.0 V, 0 C) pd sits at 2.21 V with 10 pA, so the load has 0.79 V from vdd, and the
+column line at 1.24 V. With 110 nA in the pixel (10 nA of light and the calibration current) the
+column is at 1.02 V in the worst of the 40 samples, against the sink's 1% compliance of 0.20 V:
+818 mV of margin where the specification asks 400 mV above ground. The held output spans 52 to
+233 mV above vref over the corners, inside the OTA's range of vref - 0.1 to vref + 0.4 V, and the open-loop
+excursion at the end of auto-zero adds at most 54 mV at the corners and 44 mV over the samples.
+At fast_hot pd at 10 pA is 2.95 V and the column 2.04 V.
+
+## Slope and temperature
+
+The slope is UT ln10 at pd (59.5 mV/dec at tt), times the follower's gain (0.85 to 0.86), times
+the closed-loop gain of the amplifier (0.97, from Cin/Cf with the inm parasitic and the OTA's
+finite gain). It is 44.0, 48.5 and 55.0 mV/dec at slow_cold, tt and fast_hot. Over 0 to 70 C at
+tt the model gives a least-squares temperature coefficient of 3129 ppm/C of the slope at 27 C
+(`doc/model_records.md`), set by UT and close to the 3300 ppm/C of 1/T at room temperature.
+Over the 40 mismatch samples the slope's sigma is 0.13 mV/dec.
+
+![slope against temperature](slope_temperature.png)
+
+## Fixed-pattern noise
+
+Before correction, the column line at the signal level of a 1 nA pixel spreads by 13.6 mV
+sigma over the 40 samples, from the load's and the follower's thresholds. After the double
+sample the held outputs spread by 0.69 mV at 10 pA, 0.53 mV at 1 nA and 0.45 mV at 10 nA, from
+the follower's gain, the calibration current and the switches' injection.
+
+![fixed-pattern noise](fpn_histogram.png)
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output
+noise is an estimate. Two `.noise` analyses from 1 Hz to 1 GHz are made on the column with a
+10 pA pixel: the auto-zero state, whose noise across Cin is stored at the end of auto-zero,
+and the amplify state with 100 nA in the pixel, seen at out. The two samples are independent,
+so they add in power: 0.31 + 0.24 mV rms gives 0.39 mV rms at slow_cold, and 0.45 mV rms at
+fast_hot, against a stretch limit of 1 mV rms.
+
+## Settling and recovery
+
+After select the column settles into 2 mV within 99 ns and the output within 130 ns; after
+calibration switching within 396 and 506 ns (fast_hot, the slowest). A 10 pA pixel is back
+within 2 mV of its level 326 to 442 us after its calibration ends, against 970 us before its
+next sample; the model gives 328 to 446 us.
+
+![settling after select and calibration](settling.png)
+
+![recovery at 10 pA](recovery.png)
+
+## Power
+
+The column takes 40.3 uW at 3.3 V, 27 C, typical, from vdd, vddl and the reference current,
+over one line. The sequencer serves every column of a sensor and is reported apart: 12.5 uW at
+the typical Liberty corner (1.2 V, 25 C), with the switching activity of its gate-level
+testbench, and 7040 um2 of cells (398 cells, 82 flip-flops) in a 150 x 150 um block, from the
+flow of the same CI run.
+
+## Gate stress at 3.6 V
+
+At the top of the supply range the devices whose gates swing rail to rail at 3.3 V see 3.6 V
+across the oxide while they are on: the shifters' cross-coupled PMOS and output inverters and
+the break-before-make stage. That is 0.3 V above the kit's rating of 3.3 V, which holds for L of
+0.6 um and more at 27 C. The switches see vdd less the node that they pass, at most 2.95 V (a
+calibration switch that is off, with pd at 10 pA). Every hv device of the column has L of at
+least 0.6 um except two kinds, which see only the pixel's and the OTA's own levels: the pixel
+follower (0.45 um) holds vdd less pd from gate to drain, 0.65 V at 10 pA and about 1 V at the
+calibration level at fast_hot, and the OTA input pair (0.5 um) holds about 1 V, its gate at vref
+and its drain on the folding node. Those two figures are read from the operating levels and are
+not bounded by a row. In the shifter, `ls_gate_stress` finds no hv device shorter than 0.6 um.
+When a shifter's input falls, its internal node dips to -0.44 V and a cross-coupled PMOS holds
+4.13 V from gate to drain for well under a nanosecond (`hv_vgd_v` of the ls bench at fast_hot);
+this is an edge transient, not a held voltage.
+
+## Power-up and reset
+
+- Bring vddl up before vdd, or hold rst_n low until both are up. While vddl is down the level
+  shifters hold any state, and with az and amp both low S1, S2 and S3 tie out to vref.
+- rst_n low drives az high and every other output low, so the OTA sits in unity gain and out
+  stays near vref. The first line after release is row 0.
+- A reset voids the line in progress. valid stays low through the whole first frame after
+  release, because a row calibrated less than 1 ms before the reset has not recovered.
+
+## Sequencer
+
+The sequencer goes through the kit's stock OpenROAD flow (`flow/run.sh`) at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The slacks are taken with one corner
+loaded at a time and a 5% derate on every cell and net delay.
+
+| figure | value |
+|---|---|
+| detailed-route violations | 0 |
+| worst setup slack, slow / fast | 9.10 / 9.62 ns (the 10 ns bound on rst_n; clocked paths have about 390 ns) |
+| worst hold slack, slow / fast | 0.341 / 0.113 ns |
+| cells, flip-flops | 398, 82 |
+| standard-cell area | 7040 um2 |
+| power at typical | 12.5 uW |
+
+Its own testbench and the bench around the column model pass on the RTL and on the routed
+netlist.
+
+## Column model
+
+`model/hinlog_col.sv` is a real-number model of the column in SystemVerilog. pd follows the
+load's law, PD0 - NUT ln(I / 1 nA) - NUT sqrt(I / ISPEC), and relaxes towards it after every
+select, deselect and calibration edge with the load's large-signal form and
+tau = C NUT / (Iph + Idark). The select kick is a step of pd at select. The follower is
+second-order, the calibration current is shared among the pixels whose switch is on (the keeper
+takes its share while calen is low), and the amplifier stores the column at the end of auto-zero
+and settles to vref + OFFSET + G (stored - col) with G = (Cin/Cf) / (1 + (1 + Cin/Cf) / A0).
+The model bench fits every parameter at each corner from block runs (pixel at DC with and
+without the calibration current, a select transient at 10 pA and 0.5 nA, the amplifier's two
+calibration steps and a small step, and the OTA at DC).
+
+| parameter | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| pd slope (mV/dec) | 54.17 | 59.37 | 67.62 |
+| pd capacitance (fF) | 55.6 | 57.1 | 58.6 |
+| select kick on pd (mV) | -1.22 | -1.25 | -1.19 |
+| follower gain | 0.849 | 0.856 | 0.859 |
+| calibration current (nA) | 100.1 | 100.7 | 102.3 |
+| Cin/Cf, effective | 0.973 | 0.971 | 0.968 |
+| OTA gain (dB) | 76.8 | 76.7 | 76.2 |
+| held-output offset (mV) | 4.66 | 6.59 | 8.64 |
+| amplifier time constant (ns) | 50.1 | 48.4 | 47.6 |
+| model slope (mV/dec) | 43.97 | 48.45 | 54.97 |
+| transistor slope, reduced column (mV/dec) | 44.02 | 48.53 | 55.09 |
+| slope error (%) | 0.11 | 0.17 | 0.22 |
+
+The model also carries the records that are too long for CI (`make records`,
+`doc/model_records.md`): the slope from 0 to 70 C, a frame of 32 rows at each corner (worst
+deviation 0.82 mV at tt) and the recovery over a frame.
+
+## Crossings
+
+Each block's shortest bench and the whole-column benches resp and power also ran outside CI at
+eight crossings of the rated range (`make crossings`, `doc/crossings.md`, generated on commit
+4d088fa, extracted core). All 64 runs ran through and every figure held its row's limit. The
+extremes were:
+
+| crossing | slope (mV/dec) | span (mV) | out after cal (ns) | power (uW) | ls delay (ns) |
+|---|---|---|---|---|---|
+| ss, 3.0 V, 0 C, passives bcs | 43.7 | 131 | 409 | 36.7 | 2.25 |
+| ff, 3.0 V, 70 C, passives wcs | 54.8 | 164 | 543 | 36.6 | 2.07 |
+| ss, 3.6 V, 70 C | 54.9 | 164 | 535 | 44.1 | 2.31 |
+| sf, 3.0 V, 0 C | 44.0 | 132 | 427 | 36.5 | 1.93 |
+| fs, 3.0 V, 0 C | 44.1 | 132 | 426 | 36.5 | 1.97 |
+| sf, 3.6 V, 0 C | 44.4 | 133 | 439 | 44.0 | 1.69 |
+| sf, 3.6 V, 70 C | 55.0 | 164 | 534 | 44.2 | 2.00 |
+| fs, 3.6 V, 70 C | 55.1 | 165 | 533 | 44.1 | 2.02 |
+
+vddl was at its low end, 1.08 V, in every crossing.
+
+## Drawn cells
+
+| cell | size | row on the cell, extracted |
+|---|---|---|
+| hinlog_ota | 31.0 x 32.4 um | open-loop gain 76.2 to 76.9 dB (at least 60) |
+| hinlog_sc | 1376 um2 | Cin/Cf 0.998 (0.98 to 1.02) |
+| hinlog_pix2 | 18 x 16 um | pd slope 54.3 to 67.5 mV/dec (50 to 72) |
+
+Each passes the kit's DRC deck and LVS in its configuration of kind analog.
+
+![hinlog_ota](hinlog_ota.png) ![hinlog_sc](hinlog_sc.png) ![hinlog_pix2](hinlog_pix2.png)
