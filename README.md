@@ -207,5 +207,9 @@ time of the whole `.ci/run`) on 8 cores, within the aim of 30 minutes. From the 
 file times, the 40 fpn samples took about 20 core-minutes, resp 10 (7 of them at slow_cold),
 frame 7.4, the model bench 3.7 (one to 1.7 minutes a corner), the flow 1.8 and the sequencer's
 testbenches 0.5. The three faults' reruns took 2.0 minutes of wall time, and the three analog
-configurations under 20 seconds each. A 2-core machine was not measured; at 56 core-minutes the
-run should take about 30 minutes there.
+configurations under 20 seconds each.
+
+On 2 cores (`.ci/run` pinned with `taskset -c 0,1`, clean clone of commit 0a23d95, empty HOME,
+2026-12-23) the whole run took 31.4 minutes of wall time and 58.5 core-minutes, inside the
+120 minutes that CI allows, and every configuration again ended in SIGNOFF PASS with the same
+figures as the 8-core run.
