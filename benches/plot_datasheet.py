@@ -12,7 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import figures  # noqa: E402
+import fit  # noqa: E402
 
 CORNERS = ["slow_cold", "tt", "fast_hot"]
 COLOURS = {"slow_cold": "tab:blue", "tt": "tab:green", "fast_hot": "tab:red"}
@@ -47,11 +49,9 @@ def held_output(run, folder):
         axes.semilogx(currents, [row[2] * 1e3 for row in rows], "o-", markersize=4,
                       color=COLOURS[corner], label=f"{corner}, {slope:.1f} mV/dec")
         model = os.path.join(run, "spec", "model", corner, "model.log")
-        held = [line.split() for line in open(model) if line.startswith("held ")]
-        if len(held) != len(rows):
-            raise figures.FigureError(f"{model}: {len(held)} held rows, wanted {len(rows)}")
-        axes.semilogx([float(row[2]) for row in held], [float(row[3]) * 1e3 for row in held], "x",
-                      color=COLOURS[corner], markersize=6)
+        held = fit.read_held(open(model).read(), len(fit.ROWS))
+        axes.semilogx(fit.ROWS, [value * 1e3 for value in held], "x", color=COLOURS[corner],
+                      markersize=6)
     axes.set_xlabel("photocurrent (A)")
     axes.set_ylabel("out - vref (mV)")
     axes.set_title("held output, whole column (o) and model (x)", fontsize=9)
@@ -174,6 +174,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         main(*sys.argv[1:])
-    except (figures.FigureError, IndexError, ValueError) as error:
+    except (figures.FigureError, fit.FitError, OSError, IndexError, ValueError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         sys.exit(1)

@@ -123,15 +123,18 @@ module hinlog_col #(
     // The highest selected follower holds the line; with none selected the sink
     // pulls it to ground.
     real sampled = 0.0;        // column at the end of auto-zero
-    real target;
+    real target, level;
 
     initial out = VREF;
 
     always begin
         #(STEP_NS);
         col = 0.0;
-        for (int k = 0; k < 32; k++)
-            if (sel[k] && follower(pd_now(k)) > col) col = follower(pd_now(k));
+        for (int k = 0; k < 32; k++) begin
+            if (!sel[k]) continue;
+            level = follower(pd_now(k));
+            if (level > col) col = level;
+        end
 
         if (az) begin
             sampled = col;

@@ -128,7 +128,8 @@ calibration current (5.5 to 7.8 nA); the sink's cascode gate on the wrong line
 sequencer's reset (`tests/faults/valid_reset.patch`) by `seq_reset`; and pixel b's calibration
 gate on cala's track (`tests/faults/cal_gate_track.patch`) by LVS in `signoff/hinlog_pix2.toml`.
 
-The frame at tt, held output against photocurrent (extracted core, frame bench):
+The frame at tt, held output against photocurrent (extracted core, frame bench of the CI run
+of ae6fe4c):
 
 ![frame at tt](doc/frame_tt.png)
 

@@ -177,6 +177,9 @@ The project's own rows, from the same runs:
 The schematic devices carry the kit model's estimated overlap and fringe capacitance, which
 the extraction replaces, so the kick and the held-output offset read larger on the schematic.
 
+The sections below take their figures from the CI run of ae6fe4c with the core extracted,
+unless they name another run.
+
 ![held output against photocurrent](held_output.png)
 
 ## Headroom
@@ -195,7 +198,7 @@ The slope is UT ln10 at pd (59.5 mV/dec at tt), times the follower's gain (0.85 
 the closed-loop gain of the amplifier (0.97, from Cin/Cf with the inm parasitic and the OTA's
 finite gain). It is 44.0, 48.5 and 55.0 mV/dec at slow_cold, tt and fast_hot. Over 0 to 70 C at
 tt the model gives a least-squares temperature coefficient of 3129 ppm/C of the slope at 27 C
-(`doc/model_records.md`), set by UT and close to the 3300 ppm/C of 1/T at room temperature.
+(`make records` on commit e8e0ff3, `doc/model_records.md`), set by UT and close to the 3300 ppm/C of 1/T at room temperature.
 Over the 40 mismatch samples the slope's sigma is 0.13 mV/dec.
 
 ![slope against temperature](slope_temperature.png)
@@ -223,7 +226,7 @@ fast_hot, against a stretch limit of 1 mV rms.
 After select the column settles into 2 mV within 99 ns and the output within 130 ns; after
 calibration switching within 396 and 506 ns (fast_hot, the slowest). A 10 pA pixel is back
 within 2 mV of its level 326 to 442 us after its calibration ends, against 970 us before its
-next sample; the model gives 328 to 446 us.
+next sample; the model gives 328 to 446 us (`make records` on commit e8e0ff3).
 
 ![settling after select and calibration](settling.png)
 
@@ -285,13 +288,14 @@ netlist.
 `model/hinlog_col.sv` is a real-number model of the column in SystemVerilog. pd follows the
 load's law, PD0 - NUT ln(I / 1 nA) - NUT sqrt(I / ISPEC), and relaxes towards it after every
 select, deselect and calibration edge with the load's large-signal form and
-tau = C NUT / (Iph + Idark). The select kick is a step of pd at select. The follower is
+tau = C NUT / (Iph + Idark). The select kick is a step of pd at select, and the opposite step at deselect. The follower is
 second-order, the calibration current is shared among the pixels whose switch is on (the keeper
 takes its share while calen is low), and the amplifier stores the column at the end of auto-zero
 and settles to vref + OFFSET + G (stored - col) with G = (Cin/Cf) / (1 + (1 + Cin/Cf) / A0).
 The model bench fits every parameter at each corner from block runs (pixel at DC with and
 without the calibration current, a select transient at 10 pA and 0.5 nA, the amplifier's two
-calibration steps and a small step, and the OTA at DC).
+calibration steps and a small step, and the OTA at DC). The table gives the model bench's
+figures in the CI run of ae6fe4c, fitted on the extracted core.
 
 | parameter | slow_cold | tt | fast_hot |
 |---|---|---|---|
@@ -308,9 +312,9 @@ calibration steps and a small step, and the OTA at DC).
 | transistor slope, reduced column (mV/dec) | 44.02 | 48.53 | 55.09 |
 | slope error (%) | 0.11 | 0.17 | 0.22 |
 
-The model also carries the records that are too long for CI (`make records`,
-`doc/model_records.md`): the slope from 0 to 70 C, a frame of 32 rows at each corner (worst
-deviation 0.82 mV at tt) and the recovery over a frame.
+The model also carries the records that are too long for CI (`make records` on commit
+e8e0ff3, `doc/model_records.md`): the slope from 0 to 70 C, a frame of 32 rows at each corner
+(worst deviation 0.82 mV at tt) and the recovery over a frame.
 
 ## Crossings
 
@@ -340,6 +344,7 @@ vddl was at its low end, 1.08 V, in every crossing.
 | hinlog_sc | 1376 um2 | Cin/Cf 0.998 (0.98 to 1.02) |
 | hinlog_pix2 | 18 x 16 um | pd slope 54.3 to 67.5 mV/dec (50 to 72) |
 
-Each passes the kit's DRC deck and LVS in its configuration of kind analog.
+Each passes the kit's DRC deck and LVS in its configuration of kind analog, and the row on the
+cell is simulated on its extraction, in the CI run of ae6fe4c.
 
 ![hinlog_ota](hinlog_ota.png) ![hinlog_sc](hinlog_sc.png) ![hinlog_pix2](hinlog_pix2.png)
