@@ -1,6 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
-DRAWN := hinlog_ota hinlog_sc hinlog_pix2
+CORE := hinlog_ota hinlog_sc hinlog_pix2
+COLUMN := hinlog_sink hinlog_cal hinlog_bias hinlog_nov hinlog_ls
 
 .PHONY: all deps test check signoff frame crossings records datasheet-plots layout layout-plots clean
 
@@ -17,13 +18,17 @@ test: deps rtl seq-test
 	$(PYTHON) -m pytest -q tests
 
 # LAYOUT
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(CORE:%=build/layout/%.gds) $(COLUMN:%=build/layout/%.gds)
 
 # The kit's PCells race on temporary files when processes run side by side, so
-# the script gets a folder of its own.
-$(DRAWN:%=build/layout/%.gds) &: layout/hinlog_core.py | deps
+# each script gets a folder of its own.
+$(CORE:%=build/layout/%.gds) &: layout/hinlog_core.py | deps
 	mkdir -p build/layout
 	TMPDIR=$$(mktemp -d) $(PYTHON) layout/hinlog_core.py build/layout
+
+$(COLUMN:%=build/layout/%.gds) &: layout/hinlog_column.py layout/hinlog_core.py | deps
+	mkdir -p build/layout
+	TMPDIR=$$(mktemp -d) $(PYTHON) layout/hinlog_column.py build/layout
 
 # PICTURES OF THE DRAWN CELLS (committed in doc/)
 layout-plots: layout

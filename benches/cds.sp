@@ -1,4 +1,8 @@
 hinlog cds: one line of the auto-zeroed amplifier, signal step then calibration step
+* The column is driven from a bench source through 35 kohm and 200 fF, which
+* stand for the selected follower and the column line. The stand-in is meant,
+* because this is the amplifier's own bench. The whole-column benches settle,
+* resp and frame judge the real drive of the pixels, the sink and the wire.
 .include ip/hinlog_cds.sp
 .param tclk=488.28125n tprev=2u tline=5u
 .param vfirst=0.80 vprev=0.54 vsig=0.90 vcal=0.64

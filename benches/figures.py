@@ -211,7 +211,7 @@ def length_of(text):
 
 
 def subckt_devices(path, name):
-    """(instance, drain, gate, source, model, L) of each MOS instance of one subcircuit."""
+    """(instance, drain, gate, source, model, L, bulk) of each MOS instance of one subcircuit."""
     if not os.path.isfile(path):
         raise FigureError(f"{path}: missing")
     lines = []
@@ -235,7 +235,7 @@ def subckt_devices(path, name):
             if "l" not in settings:
                 raise FigureError(f"{path}: {words[0]} has no length")
             devices.append((words[0], words[1], words[2], words[3], words[5],
-                            length_of(settings["l"])))
+                            length_of(settings["l"]), words[4]))
     if not found:
         raise FigureError(f"{path}: no subcircuit {name}")
     if not devices:
@@ -250,7 +250,7 @@ def gate_stress(devices, nodes, columns, shorter_than):
     samples = len(columns[0])
     waves.setdefault("gnd", [0.0] * samples)
     count, worst = 0, 0.0
-    for instance, drain, gate, source, model, length in devices:
+    for instance, drain, gate, source, model, length in (device[:6] for device in devices):
         if "_hv_" not in model or length >= shorter_than - 1e-12:
             continue
         for node in (drain, gate, source):
@@ -262,6 +262,48 @@ def gate_stress(devices, nodes, columns, shorter_than):
             worst = max(worst, abs(gate_voltage - waves[drain][k]),
                         abs(gate_voltage - waves[source][k]))
     return count, worst
+
+
+def node_waves(devices, nodes, columns, needed):
+    waves = dict(zip(nodes, columns))
+    waves.setdefault("gnd", [0.0] * len(columns[0]))
+    for name in needed:
+        if name not in waves:
+            raise FigureError(f"no wave for {name}")
+    for instance, drain, gate, source, *_ in devices:
+        for node in (drain, gate, source):
+            if node not in waves:
+                raise FigureError(f"no wave for node {node} of {instance}")
+    return waves
+
+
+def stress_over_supply(devices, nodes, columns, supply="vdd"):
+    """Largest |V(gate) - V(drain)| or |V(gate) - V(source)| of any hv device, less the
+    supply at the same sample."""
+    hv = [device for device in devices if "_hv_" in device[4]]
+    if not hv:
+        raise FigureError("no hv device")
+    waves = node_waves(hv, nodes, columns, [supply])
+    return max(max(abs(gate_voltage - drain_voltage), abs(gate_voltage - source_voltage)) - limit
+               for _, drain, gate, source, *_ in hv
+               for gate_voltage, drain_voltage, source_voltage, limit
+               in zip(waves[gate], waves[drain], waves[source], waves[supply]))
+
+
+def junction_forward(devices, nodes, columns):
+    """Largest forward voltage from any drain or source junction to its bulk."""
+    waves = node_waves(devices, nodes, columns, [device[6] for device in devices])
+    worst = []
+    for instance, drain, _, source, model, _, bulk in devices:
+        if "nmos" in model:
+            sign = 1.0
+        elif "pmos" in model:
+            sign = -1.0
+        else:
+            raise FigureError(f"{instance}: {model} is neither nmos nor pmos")
+        worst += [sign * (body - diffusion) for node in (drain, source)
+                  for diffusion, body in zip(waves[node], waves[bulk])]
+    return max(worst)
 
 
 # BENCHES
@@ -325,7 +367,9 @@ def ls(folder):
     devices = subckt_devices(os.path.join("ip", "hinlog_ls.sp"), "hinlog_ls")
     count, worst = gate_stress(devices, names, columns, 0.6e-6)
     _, every = gate_stress(devices, names, columns, 1.0)
-    return {"short_hv_devices": count, "short_hv_vgd_v": worst, "hv_vgd_v": every}
+    return {"short_hv_devices": count, "short_hv_vgd_v": worst, "hv_vgd_v": every,
+            "hv_over_vdd_v": stress_over_supply(devices, names, columns),
+            "junction_forward_v": junction_forward(devices, names, columns)}
 
 
 BENCHES = {"ls": ls, "resp": resp, "frame": frame, "settle": settle, "recover": recover, "fpn": fpn}

@@ -26,7 +26,7 @@ xnov vdd_nov 0 az_in amp_in az amp hinlog_nov
 xs1 s1d az s1s 0 sg13_hv_nmos w=1u l=0.6u
 xs2 s2d az s2s 0 sg13_hv_nmos w=1u l=0.6u
 xs3 s3d amp s3s 0 sg13_hv_nmos w=1u l=0.6u
-xs4 s4d amp s4d 0 sg13_hv_nmos w=0.5u l=0.6u
+xs4 s4d amp s4d 0 sg13_hv_nmos w=0.35u l=0.6u
 vs1 s1d 0 1.2
 vs2 s2d 0 1.2
 vs3 s3d 0 1.2

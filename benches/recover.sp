@@ -106,8 +106,8 @@ xcds vdd 0 col vref out az amp pb pc nb nc hinlog_cds
 xcload out 0 cap_cmim w=25.8u l=25.8u   $ 1 pF, the next stage
 
 * WIRE LOADS (ESTIMATE)
-cwire_col col 0 35f   $ 320 um of Metal2
-cwire_calln calln 0 35f
+cwire_col col 0 7f   $ 64 um of Metal2 that no pixel pair carries
+cwire_calln calln 0 7f
 
 .control
 save v(pda) v(a_cala) v(vbuf)

@@ -82,8 +82,8 @@ xsink col nb nc 0 hinlog_sink
 xcal calln low lowb nb nc vdd 0 hinlog_cal
 
 * WIRE LOADS (ESTIMATE)
-cwire_col col 0 35f   $ 320 um of Metal2
-cwire_calln calln 0 35f
+cwire_col col 0 7f   $ 64 um of Metal2 that no pixel pair carries
+cwire_calln calln 0 7f
 
 * LOOP
 xota vdd 0 vref inm ota_out pb pc nb nc hinlog_ota

@@ -8,8 +8,9 @@ import sys
 import tomllib
 
 CONFIG = "crossings/hinlog_crossings.toml"
+MISMATCH_CONFIG = "crossings/hinlog_mismatch.toml"
 SIGNOFF_CONFIG = "signoff/hinlog.toml"
-BENCHES = ["ls", "nov", "pixdc", "cds", "stab", "settle", "resp", "power"]
+BENCHES = ["ls", "nov", "pixdc", "cds", "stab", "kick", "recover", "settle", "resp", "power"]
 OUTPUT = "doc/crossings.md"
 
 
@@ -56,6 +57,23 @@ def parse_summary(text, bench, corner):
     return None
 
 
+def parse_values(text, row):
+    """(where, value) of each line of one row in a `values.csv` that `signoff sim` writes."""
+    lines = text.splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise ValueError("values.csv has no header row,where,value")
+    found = []
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise ValueError(f"values.csv: cannot read '{line}'")
+        if fields[0] == row:
+            found.append((fields[1], float(fields[2])))
+    if not found:
+        raise ValueError(f"values.csv: no value of {row}")
+    return found
+
+
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
@@ -85,12 +103,43 @@ def run(bench, corner):
     return figures, None
 
 
+def run_mismatch():
+    """Every sample of the mismatch record's one row, or the line that says why it stopped."""
+    config = load(MISMATCH_CONFIG)
+    (row,) = config["spec"]
+    bench = row["figure"].split(".")[0]
+    folder = os.path.join("build", "crossings", "mismatch")
+    command = ["signoff", "sim", MISMATCH_CONFIG, bench, "-j", "2", "--out", folder]
+    result = subprocess.run(command, capture_output=True, text=True)
+    try:
+        with open(os.path.join(folder, "spec", "values.csv")) as handle:
+            values = parse_values(handle.read(), row["name"])
+    except (OSError, ValueError) as error:
+        lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+        return row, config["corner"][0], None, (lines or [str(error)])[-1]
+    if result.returncode != 0 or len(values) != row["samples"]:
+        return row, config["corner"][0], None, f"{len(values)} of {row['samples']} samples ran"
+    return row, config["corner"][0], values, None
+
+
+def mismatch_table(row, corner, values, error):
+    lines = ["", f"## Mismatch at {corner['name']}", "",
+             f"`{MISMATCH_CONFIG}`: {row['samples']} samples of `{row['figure']}` "
+             f"({row['name']}, {limit_text(row)} {row.get('unit', '')}).", ""]
+    if values is None:
+        return lines + [f"- stopped: {error}"]
+    lines += ["| sample | value |", "|---|---|"]
+    for where, value in values:
+        lines.append(f"| {where} | {value:.4g}" + (" **miss**" if outside(row, value) else "") + " |")
+    return lines
+
+
 def cell_views(config):
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     return "extracted " + ", ".join(drawn) + ", the rest schematic" if drawn else "schematic"
 
 
-def table(results, corners, rows, views, revision):
+def table(results, corners, rows, views, revision, mismatch):
     lines = [
         "# Crossings",
         "",
@@ -134,6 +183,7 @@ def table(results, corners, rows, views, revision):
                 failures.append(f"- `{name}` stopped: {error}")
         if failures:
             lines += [""] + failures
+    lines += mismatch_table(*mismatch)
     return "\n".join(lines) + "\n"
 
 
@@ -151,6 +201,7 @@ def main():
     jobs = [(bench, corner["name"]) for corner in corners for bench in BENCHES]
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        mismatch = pool.submit(run_mismatch)
         futures = {pool.submit(run, *job): job for job in jobs}
         for future in concurrent.futures.as_completed(futures):
             results[futures[future]] = future.result()
@@ -158,7 +209,7 @@ def main():
             print(f"{bench} {name}: {'failed' if results[(bench, name)][0] is None else 'ran'}",
                   flush=True)
     with open(OUTPUT, "w") as handle:
-        handle.write(table(results, corners, rows, cell_views(common), revision))
+        handle.write(table(results, corners, rows, cell_views(common), revision, mismatch.result()))
     print(f"wrote {OUTPUT}")
     return 0
 

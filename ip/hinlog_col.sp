@@ -34,8 +34,10 @@ xbias vdd gnd iref nb nc pb pc hinlog_bias
 xcds vdd gnd col vref out az amp pb pc nb nc hinlog_cds
 
 * WIRE LOADS (ESTIMATES)
-* 320 um of Metal2 at about 0.11 fF/um for each of the two column lines; the
-* bias lines run the same length but carry no signal.
-cwire_col col gnd 35f
-cwire_calln calln gnd 35f
+* The 16 pixel pairs stack 256 um of each column line and carry it in their
+* extraction (about 2.1 fF on col and 6.2 fF on calln a pair). Only the 64 um
+* run from the last pair past the sink and the cal source to Cin is estimated,
+* as Metal2 at about 0.11 fF/um. The bias lines carry no signal.
+cwire_col col gnd 7f
+cwire_calln calln gnd 7f
 .ends hinlog_col

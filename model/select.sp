@@ -103,8 +103,8 @@ xpd30 pd30 0 hinlog_photodiode iph=1n
 xpd31 pd31 0 hinlog_photodiode iph=1n
 
 * WIRE LOADS (ESTIMATE)
-cwire_col col 0 35f
-cwire_calln calln 0 35f
+cwire_col col 0 7f   $ 64 um of Metal2 that no pixel pair carries
+cwire_calln calln 0 7f
 
 .control
 save v(pda) v(pdb) v(col) v(vbuf)

@@ -39,3 +39,32 @@ def test_every_bench_of_the_table_is_configured():
     config = run.load(os.path.join(ROOT, "benches", "column.toml"))
     names = {bench["name"] for bench in config["bench"]}
     assert set(run.BENCHES) <= names
+
+
+def test_values_of_one_row_in_order():
+    text = ("row,where,value,unit,netlist\n"
+            "openloop_samples,fs_3v6_70c sample 1,55.75,mV,schematic\n"
+            "other,tt,1,mV,schematic\n"
+            "openloop_samples,fs_3v6_70c sample 2,27.5,mV,extracted\n")
+    assert run.parse_values(text, "openloop_samples") == [("fs_3v6_70c sample 1", 55.75),
+                                                         ("fs_3v6_70c sample 2", 27.5)]
+
+
+def test_values_missing_row_or_garbled_fail():
+    header = "row,where,value,unit,netlist\n"
+    for text in ("", "a,b\n", header, header + "openloop_samples,x\n",
+                 header + "openloop_samples,x,nan?,mV,schematic\n"):
+        try:
+            run.parse_values(text, "openloop_samples")
+        except ValueError:
+            continue
+        raise AssertionError(f"accepted {text!r}")
+
+
+def test_mismatch_table_marks_a_miss():
+    row = {"name": "openloop_samples", "figure": "fpn.openloop_mv", "max": 150, "samples": 2,
+           "unit": "mV"}
+    corner = {"name": "fs_3v6_70c"}
+    lines = run.mismatch_table(row, corner, [("s1", 151.0), ("s2", 149.0)], None)
+    assert "| s1 | 151 **miss** |" in lines and "| s2 | 149 |" in lines
+    assert run.mismatch_table(row, corner, None, "stopped")[-1] == "- stopped: stopped"

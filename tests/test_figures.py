@@ -274,6 +274,7 @@ def test_devices_of_one_subcircuit():
     assert devices[0][5] == pytest.approx(0.45e-6)
     assert devices[1][1:5] == ("out", "mid", "vdd", "sg13_hv_pmos")
     assert devices[1][5] == pytest.approx(0.6e-6)
+    assert [device[6] for device in devices] == ["gnd", "vdd", "vdd"]
 
 
 def test_devices_of_a_missing_subcircuit_fail(tmp_path):
@@ -327,3 +328,90 @@ def test_garbled_names_fail(tmp_path, text):
     write(tmp_path, "ls.wave", "0 1 2\n1e-9 1 2\n")
     with pytest.raises(figures.FigureError):
         figures.ls(str(tmp_path))
+
+
+# STRESS OVER THE SUPPLY
+
+def test_stress_over_supply_of_a_dip():
+    devices = figures.subckt_devices(STRESS_CELL, "stress")
+    # xlong: gate mid at -0.4 V against its source at vdd
+    nodes, columns = stress_waves(1.2, -0.4)
+    assert figures.stress_over_supply(devices, nodes, columns) == pytest.approx(0.4)
+    # no dip: xshort holds exactly vdd while in is low
+    nodes, columns = stress_waves(1.2, 0.0)
+    assert figures.stress_over_supply(devices, nodes, columns) == pytest.approx(0.0)
+
+
+def test_stress_under_the_supply_is_negative():
+    devices = [("xlong", "out", "mid", "vdd", "sg13_hv_pmos", 0.6e-6, "vdd")]
+    nodes = ["mid", "out", "vdd"]
+    columns = [[1.0, 0.3], [3.0, 3.0], [3.3, 3.3]]
+    assert figures.stress_over_supply(devices, nodes, columns) == pytest.approx(-0.3)
+
+
+def test_stress_over_supply_takes_the_supply_at_the_same_sample():
+    devices = [("xlong", "out", "mid", "vdd", "sg13_hv_pmos", 0.6e-6, "vdd")]
+    nodes = ["mid", "out", "vdd"]
+    # 3.2 V while vdd sags to 3.0 V; 3.25 V against the full 3.3 V
+    columns = [[0.0, 0.0, 0.0], [3.25, 3.2, 0.0], [3.3, 3.0, 3.3]]
+    assert figures.stress_over_supply(devices, nodes, columns) == pytest.approx(0.2)
+
+
+def test_stress_over_supply_takes_the_worst_device_in_either_order():
+    first = ("xa", "a", "ga", "gnd", "sg13_hv_nmos", 0.6e-6, "gnd")
+    second = ("xb", "b", "gb", "gnd", "sg13_hv_nmos", 0.6e-6, "gnd")
+    nodes = ["a", "ga", "b", "gb", "vdd"]
+    columns = [[3.35], [0.0], [-0.15], [3.3], [3.3]]
+    for devices in ([first, second], [second, first]):
+        assert figures.stress_over_supply(devices, nodes, columns) == pytest.approx(0.15)
+
+
+def test_stress_over_supply_skips_thin_oxide():
+    devices = figures.subckt_devices(STRESS_CELL, "stress")
+    nodes, columns = stress_waves(1.2, 0.0)
+    columns[4] = [-2.0, -2.0, -2.0]
+    assert figures.stress_over_supply(devices, nodes, columns) == pytest.approx(0.0)
+    with pytest.raises(figures.FigureError):
+        figures.stress_over_supply(devices[2:], nodes, columns)
+
+
+def test_stress_over_supply_needs_every_wave():
+    devices = figures.subckt_devices(STRESS_CELL, "stress")
+    nodes, columns = stress_waves(1.2, -0.4)
+    with pytest.raises(figures.FigureError):
+        figures.stress_over_supply(devices, nodes[:3] + nodes[4:], columns[:3] + columns[4:])
+    with pytest.raises(figures.FigureError):
+        figures.stress_over_supply(devices, nodes, columns, supply="vddh")
+    with pytest.raises(figures.FigureError):
+        figures.stress_over_supply(devices, nodes[1:], columns[1:])
+
+
+# JUNCTIONS
+
+def test_junction_forward_of_either_type():
+    nmos = ("xn", "a", "g", "gnd", "sg13_hv_nmos", 0.6e-6, "gnd")
+    pmos = ("xp", "b", "g", "vdd", "sg13_hv_pmos", 0.6e-6, "vdd")
+    nodes = ["a", "b", "g", "vdd"]
+    # a dips to -0.3 V below the substrate, b rises 0.2 V over its well
+    columns = [[0.0, -0.3, 1.0], [3.3, 3.5, 3.3], [0.0, 0.0, 0.0], [3.3, 3.3, 3.3]]
+    for devices in ([nmos, pmos], [pmos, nmos]):
+        assert figures.junction_forward(devices, nodes, columns) == pytest.approx(0.3)
+    assert figures.junction_forward([pmos], nodes, columns) == pytest.approx(0.2)
+
+
+def test_junction_at_rest_and_reverse_biased():
+    nmos = ("xn", "a", "g", "gnd", "sg13_hv_nmos", 0.6e-6, "gnd")
+    nodes = ["a", "g"]
+    assert figures.junction_forward([nmos], nodes, [[1.0, 2.0], [0.0, 0.0]]) == pytest.approx(0.0)
+    nmos = ("xn", "a", "g", "a", "sg13_hv_nmos", 0.6e-6, "gnd")
+    assert figures.junction_forward([nmos], nodes, [[1.0, 2.0], [0.0, 0.0]]) == pytest.approx(-1.0)
+
+
+def test_junction_needs_a_type_and_its_bulk():
+    nodes = ["a", "g"]
+    columns = [[0.0, -0.3], [0.0, 0.0]]
+    with pytest.raises(figures.FigureError):
+        figures.junction_forward([("xr", "a", "g", "gnd", "rhigh", 0.6e-6, "gnd")], nodes, columns)
+    with pytest.raises(figures.FigureError):
+        figures.junction_forward([("xp", "a", "g", "gnd", "sg13_hv_pmos", 0.6e-6, "well")],
+                                 nodes, columns)
