@@ -1,6 +1,7 @@
 hinlog bias_cell: unit copies of nb and pb, each under its cascode, drains at 1.5 V
 vdd vdd 0 {vdd}
 iref vdd iref 1u
+.nodeset v(iref)=0.9   $ start of the operating point (doc/notes/hinlog_bias.md)
 xdut vdd 0 iref nb nc pb pc hinlog_bias
 
 * NMOS COPY

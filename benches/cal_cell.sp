@@ -4,6 +4,7 @@ hinlog cal_cell: calibration current into calln at 1.8 V with en high, biased fr
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 iref vdd iref 1u
+.nodeset v(iref)=0.9   $ start of the operating point (doc/notes/hinlog_bias.md)
 xbias vdd 0 iref nb nc pb pc hinlog_bias
 
 * CONTROLS

@@ -15,6 +15,7 @@ vbuf vbuf 0 1.2
 vref_src vref_src 0 1.2
 rref vref_src vref 1k
 iref vdd iref 1u
+.nodeset v(iref)=0.9   $ start of the operating point (doc/notes/hinlog_bias.md)
 xbias vdd 0 iref nb nc pb pc hinlog_bias
 
 * CONTROLS

@@ -24,6 +24,7 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vbuf vbuf 0 {vddl}
 iref vdd iref 1u
+.nodeset v(iref)=0.9   $ start of the operating point (doc/notes/hinlog_bias.md)
 vrefsrc vrefsrc 0 1.2
 rref vrefsrc vref 1k
 

@@ -9,6 +9,7 @@ vdd_nov vdd_nov 0 {vdd}   $ own supply, for the cell's current
 vddl vddl 0 {vddl}
 vbuf vbuf 0 {vddl}
 iref vdd iref 1u
+.nodeset v(iref)=0.9   $ start of the operating point (doc/notes/hinlog_bias.md)
 xbias vdd 0 iref nb nc pb pc hinlog_bias
 
 * CONTROLS

@@ -6,6 +6,7 @@ hinlog ota_cell: open-loop gain and unity-gain bandwidth of the OTA into 1 pF
 vdd vdd 0 {vdd}
 vdd_ota vdd_ota 0 {vdd}
 iref vdd iref 1u
+.nodeset v(iref)=0.9   $ start of the operating point (doc/notes/hinlog_bias.md)
 xbias vdd 0 iref nb nc pb pc hinlog_bias
 
 * OTA

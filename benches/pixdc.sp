@@ -6,6 +6,7 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vbuf vbuf 0 {vddl}
 iref vdd iref 1u
+.nodeset v(iref)=0.9   $ start of the operating point (doc/notes/hinlog_bias.md)
 
 * CONTROLS
 * Every control goes through a kit buffer on the bench supply and a level shifter.

@@ -4,6 +4,7 @@ hinlog sink_cell: sink current with its drain at 1.5 V and its compliance, biase
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 iref vdd iref 1u
+.nodeset v(iref)=0.9   $ start of the operating point (doc/notes/hinlog_bias.md)
 xbias vdd 0 iref nb nc pb pc hinlog_bias
 
 * SINK

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, and the findings were folded
 into it. A second reading of the plan added two more cases (S1, S2). The first
-whole column was reviewed in turn (L1 to L5). Each row names the test or run
-that covers the case now.
+whole column was reviewed in turn (L1 to L5), and so was the signed-off column
+with its core drawn (M1 to M5). Each row names the test or run that covers the
+case now.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +100,9 @@ that covers the case now.
      - serious
      - A break-before-make stage at 3.3 V (``hinlog_nov``, inside
        ``hinlog_cds``): az follows the inverse of amp's input, and amp is the
-       NOR of az's input and a copy of it whose fall is delayed 27 to 38 ns by
-       a ramp through a long PMOS onto a MIM capacitor. The sequencer moves az
+       NOR of az's input and a copy of it whose fall is delayed 21 to 49 ns
+       over the rated range by a ramp through a long PMOS onto a MIM
+       capacitor. The sequencer moves az
        and amp on the same edge (cycle 5), az's switches open at once and
        amp's close after the delay. The schedule change is reviewed below.
      - project rows ``openloop_corners`` (``settle``, every corner) and
@@ -148,13 +150,62 @@ that covers the case now.
      - valid falls at cycle 63, one clock before az, amp and sel move.
      - the sequencer's own testbench; ``hold_droop_mv`` reads out at cycle 63
        less 1 ns
+   * - M1
+     - On every falling input edge at 3.6 V the shifter's latch node dipped
+       to -0.44 V, so a cross-coupled PMOS held 4.13 V from gate to drain and
+       a drain junction was forward-biased. ``ls_gate_stress`` read 0,
+       because no hv device shorter than 0.6 um was left.
+     - serious
+     - The edge is moved off the latch. Each pull-down is a thin-oxide 1/0.13
+       um NMOS under an hv cascode of 8/0.6 um whose gate is on vddl, and the
+       output inverters, which load the latch nodes, are larger
+       (``doc/notes/level_shifter.md``).
+     - project rows ``ls_stress_over_vdd`` (largest gate voltage of any hv
+       device less vdd, 0.1 V) and ``ls_junction_forward`` (0.2 V) at every
+       corner; ``ls_gate_stress``, ``ls_delay`` and ``ls_swing`` kept;
+       ``ls_delay`` on the extracted cell in ``signoff/hinlog_ls.toml``; the
+       ls bench at every crossing (``doc/crossings.md``)
+   * - M2
+     - ``hold_droop_mv`` was printed by resp and frame but bounded by no row.
+     - moderate
+     - A project row on it.
+     - ``hold_droop`` (``resp``, at most 1 mV, every corner)
+   * - M3
+     - The non-overlap gap spreads from about 21 ns (ff, 3.6 V, 0 C) to 49 ns
+       (ss, 3.0 V, 70 C), while the documents said 27 to 38 ns and the reason
+       of ``openloop_corners`` was derived from 38 ns.
+     - moderate
+     - The gap is kept as it is, inside ``nov_gap`` everywhere. The documents
+       give the measured range, and the reason of ``openloop_corners`` is
+       taken from the excursion measured over the longest gap.
+     - ``nov_gap`` (column bench, every corner, and the drawn cell in
+       ``signoff/hinlog_nov.toml``); ``openloop_corners``; both ends of the
+       range as crossings ``ff_3v6_0c_bcs`` and ``ss_3v0_70c_wcs`` in
+       ``doc/crossings.md``
+   * - M4
+     - kick, recover and the open-loop row of the mismatch samples had never
+       run outside the three corners.
+     - minor
+     - ``make crossings`` runs kick and recover at every crossing, and five
+       mismatch samples of the fpn bench at fs, 3.6 V, 70 C.
+     - ``doc/crossings.md``, with ``crossings/hinlog_crossings.toml`` and
+       ``crossings/hinlog_mismatch.toml``
+   * - M5
+     - The cds block bench drives the column from a bench source through
+       35 kohm and 200 fF.
+     - minor, kept
+     - This is the amplifier's own bench, so the stand-in drive is right
+       there, and the deck's opening lines say so.
+     - the whole-column benches ``settle``, ``resp`` and ``frame``, which
+       drive the column from the drawn pixels, sink and wire
 
 Line schedule after L1
 ----------------------
 
 The new schedule was reviewed by reading the sequencer, the break-before-make
 stage and the cds and nov bench waveforms, case by case. The times below come
-from the nov bench at the three corners (``signoff sim``, schematic stage).
+from the nov bench at the three corners and at both ends of the rated range
+(``signoff sim``, schematic stage, and ``doc/crossings.md``).
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +221,7 @@ from the nov bench at the three corners (``signoff sim``, schematic stage).
        and the closing step stalled the solver (``doc/notes/nonoverlap.md``).
    * - cycle 5
      - az falls and amp rises on one edge (was cycle 5 and cycle 6). az's
-       switches open first and amp's close 27 to 38 ns later. The S1 dummy,
+       switches open first and amp's close 21 to 49 ns later. The S1 dummy,
        gated by amp, still turns on only after inm is isolated, so it still
        takes its charge from inm.
    * - cycle 7

@@ -174,6 +174,9 @@ BIAS_RES_X = -3.6              # body of the dummy nearest the array, left edge
 BIAS_RES_Y = -0.35             # bottom ends level with the lowest gate bar
 BIAS_RES_LONG = 65.0
 BIAS_RES_SHORT = 55.0
+BIAS_CAP_X = 2.5               # rref bypass, lower left of MIM, above the PMOS row
+BIAS_CAP_Y = 31.0
+BIAS_CAP_SIDE = 12.9
 
 
 def bias_resistor(top, x, length):
@@ -284,6 +287,22 @@ def draw_hinlog_bias(layout):
         vline(top, METAL3, end[0], min(end[1], y), max(end[1], y), MIRROR_TRACK)
         via(top, VIA2, end[0], y)
         hline(top, METAL2, end[0], BIAS_LINE_X[net], y, MIRROR_TRACK)
+
+    # RREF BYPASS
+    # Top plate to iref through a Metal5 island on the iref line, bottom plate to
+    # the nb line through its lower rim.
+    place(top, "cmim", {"w": f"{BIAS_CAP_SIDE}u", "l": f"{BIAS_CAP_SIDE}u"}, BIAS_CAP_X, BIAS_CAP_Y)
+    cap_y = BIAS_CAP_Y + BIAS_CAP_SIDE / 2
+    island_x = iref_end[0]
+    half = TOPMETAL1_WIDTH / 2
+    box(top, TOPMETAL1, island_x - 0.63, cap_y - half, BIAS_CAP_X + 1.0, cap_y + half)
+    top_via(top, island_x, cap_y)
+    via(top, VIA4, island_x, cap_y)
+    via(top, VIA3, island_x, cap_y)
+    rim_y = BIAS_CAP_Y - 0.3
+    via(top, VIA4, BIAS_LINE_X["nb"], rim_y)
+    via(top, VIA3, BIAS_LINE_X["nb"], rim_y)
+    lines["nb"].append(rim_y)
 
     mirror_lines(top, BIAS_LINE_X, lines, [net for net in BIAS_PORTS if net != "iref"])
     mirror_oxide(top, frame)

@@ -275,6 +275,7 @@ def reduced_column_deck(currents):
              ".include ip/hinlog_col.sp", "",
              ".param tclk=488.28125n ta=2u vb={vddl} edge=1n", "",
              "vdd vdd 0 {vdd}", "vddl vddl 0 {vddl}", "vbuf vbuf 0 {vddl}", "iref vdd iref 1u",
+             ".nodeset v(iref)=0.9",
              "vrefsrc vrefsrc 0 1.2", "rref vrefsrc vref 1k",
              "xcload out 0 cap_cmim w=25.8u l=25.8u", ""]
     for k in range(32):

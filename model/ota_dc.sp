@@ -5,6 +5,7 @@ hinlog model block: OTA open-loop gain at its common mode
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 iref vdd iref 1u
+.nodeset v(iref)=0.9   $ start of the operating point (doc/notes/hinlog_bias.md)
 xbias vdd 0 iref nb nc pb pc hinlog_bias
 
 * OTA

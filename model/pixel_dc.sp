@@ -8,6 +8,7 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vbuf vbuf 0 {vddl}
 iref vdd iref 1u
+.nodeset v(iref)=0.9   $ start of the operating point (doc/notes/hinlog_bias.md)
 
 * CONTROLS
 vhigh a_high 0 {vddl}

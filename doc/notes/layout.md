@@ -27,3 +27,23 @@ Two things the extraction does are worth knowing when reading its netlists.
 - Of the two MOS capacitors of the pixel pair, whose diffusions are all on gnd, one gets the
   whole gnd junction area and the other none. No voltage stands across that junction, so it
   changes nothing.
+
+# Drawing the rest of the column
+
+The sink, the calibration source, the bias block, the break-before-make stage and the level
+shifter are drawn by `layout/hinlog_column.py`, which takes its primitives from
+`layout/hinlog_core.py`. Two DRC failures were met on the way, both in `hinlog_nov`, both found
+by the kit's deck on one thread and both mended in the script.
+
+- M2.b: two Via1 pads close together on Metal2 left a notch narrower than the Metal2 spacing
+  rule between them.
+- NW.e1: a well tie sat 0.35 um from the edge of the well. The well now reaches 0.62 um past
+  the left tie, which shares the long PMOS's vdd riser.
+
+Things worth knowing when reading the new extractions:
+
+- The bias block's extraction holds four nets that signoff ties off through 1e15 ohm (`Rfloat`).
+  They are the bodies of the rhigh resistors and their dummies, each carrying a few femtofarads
+  of coupling. They carry no current, so the bias copies are the same as on the schematic.
+- The shifter's extraction keeps the schematic's net names (inb, mid_set, nset and so on), so
+  the ls bench's probes of inner nodes read the extraction unchanged.

@@ -75,7 +75,7 @@ overshoots vddl.
 
 ## Layout
 
-`layout/parts/ls.py` draws the cell at a pitch of 6.8 um and a height of 22 um (150 um2), so a
+`layout/hinlog_column.py` draws the cell at a pitch of 6.8 um and a height of 22 um (150 um2), so a
 row of 67 is 456 um long. The set half is left of the middle and the reset half mirrors it. From
 the bottom: the gnd rail, the thin-oxide pull-downs and input inverter with its vddl well, the
 vddl rail that is also the cascodes' gate bar, then in one thick-oxide band the cascodes, a
@@ -89,4 +89,4 @@ net names, so the bench's probes of the inner nodes work on it unchanged.
 The schematic figures come from `signoff sim signoff/hinlog.toml ls --corner X`, the extracted
 ones from `signoff run signoff/hinlog_ls.toml`, and the crossings from a copy of
 `crossings/hinlog_crossings.toml` with the extra corners, with and without the layout key, all on
-this change to commit 248f4d8.
+the circuits of commit 00e2105.

@@ -56,3 +56,16 @@ cycle 0 az closes 1.0 to 1.3 ns after amp opens. The stage is also half as large
 
 These figures come from schematic runs of the nov and cds benches with `signoff sim`, at the
 three corners of `signoff/hinlog.toml` and at the crossing of `crossings/hinlog_crossings.toml`.
+
+## Gap over the rated range
+
+The three sign-off corners do not hold the ends of the gap. The long PMOS is fastest at ff,
+3.6 V and 0 C and slowest at ss, 3.0 V and 70 C, and the passives move the MIM capacitor with
+it. On the schematic stage the nov bench gives 21.1 ns at ff, 3.6 V, 0 C with the passives at
+bcs and 49.1 ns at ss, 3.0 V, 70 C with the passives at wcs, against 27.2 to 38.5 ns at the
+three corners. The drawn stage's own bench (`benches/nov_cell.sp`, extraction) gives 23.1 and
+47.8 ns there. Both ends stay inside the 10 to 100 ns of `nov_gap`, so the delay is kept, and
+the two ends are now crossings of `make crossings`.
+
+These figures come from `signoff sim` runs of the nov bench and of the cell's bench at those
+corners, on the shifters of commit 00e2105.
