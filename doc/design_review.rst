@@ -156,15 +156,15 @@ case now.
        a drain junction was forward-biased. ``ls_gate_stress`` read 0,
        because no hv device shorter than 0.6 um was left.
      - serious
-     - The edge is moved off the latch. Each pull-down is a thin-oxide 1/0.13
-       um NMOS under an hv cascode of 8/0.6 um whose gate is on vddl, and the
-       output inverters, which load the latch nodes, are larger
-       (``doc/notes/level_shifter.md``).
+     - Open. A cascoded shifter (thin-oxide pull-downs under hv cascodes
+       gated by vddl) meets both new rows, but the whole column stopped on
+       the solver with it, so the column keeps the signed-off shifter. The
+       attempts and a resized shifter that meets the rows on its own bench
+       are in ``doc/notes/level_shifter.md``.
      - project rows ``ls_stress_over_vdd`` (largest gate voltage of any hv
        device less vdd, 0.1 V) and ``ls_junction_forward`` (0.2 V) at every
-       corner; ``ls_gate_stress``, ``ls_delay`` and ``ls_swing`` kept;
-       ``ls_delay`` on the extracted cell in ``signoff/hinlog_ls.toml``; the
-       ls bench at every crossing (``doc/crossings.md``)
+       corner, both unmet and in ``signoff/pending``; ``ls_gate_stress``,
+       ``ls_delay`` and ``ls_swing`` kept
    * - M2
      - ``hold_droop_mv`` was printed by resp and frame but bounded by no row.
      - moderate

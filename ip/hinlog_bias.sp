@@ -37,13 +37,10 @@ xmnu nnu pb vdd vdd sg13_hv_pmos w=4u l=2u
 xmnc nc pc nnu vdd sg13_hv_pmos w=4u l=1u
 xmn nc nc gnd gnd sg13_hv_nmos w=1u l=4u                  $ weak diode, tracks the cascode Vgs over corners
 
-* RREF BYPASS
-* iref is held only by the bench current source, rref and the cascode gates, so an edge
-* that reaches it through their overlap capacitance meets almost nothing. The whole
-* column then stopped with "timestep too small" on iref at the amp and cal edges of the
-* cascoded shifter. The capacitor ties the cascode gates to nb, which carries every
-* mirror gate of the column, above the settling time of rref (about 50 ns). A capacitor
-* to gnd did the same in transient, but a cap_cmim there let the operating point fall
-* into a false solution with iref far below ground.
-xcref iref nb cap_cmim w=12.9u l=12.9u   $ 0.25 pF
+* IREF FILTER
+* The reference arrives on a line shared by a sensor's columns, and iref carries the
+* gates of both cascodes, where edges that kick nb or pc arrive through the overlap
+* capacitance. 1 pF stands for the line and holds iref against them. With rref and the
+* diode it settles in about 0.2 us.
+xcref iref gnd cap_cmim w=20u l=33u   $ 1 pF
 .ends

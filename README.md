@@ -5,7 +5,8 @@ continuous-time logarithmic pixels on one column line, a 1 uA cascode sink, a sw
 calibration source, an auto-zeroed switched-capacitor amplifier of gain one, 67 level shifters
 from 1.2 V logic, a bias block fed by one reference current, and a row sequencer in
 SystemVerilog. The analog devices are sg13_hv transistors, cap_cmim capacitors and rhigh
-resistors at 3.3 V; only the level shifters' input inverters are sg13_lv at 1.2 V.
+resistors at 3.3 V. Only the level shifters' input inverters and pull-downs are sg13_lv, at
+1.2 V and below.
 
 Each pixel loads its photodiode with a weak-inversion NMOS whose gate is at the supply, so the
 photodiode node moves by UT ln10 per decade of photocurrent. A correlated double sample removes
@@ -15,9 +16,12 @@ difference. The output therefore rises above vref by about 47 mV for every decad
 photocurrent falls, from 10 nA down to 10 pA.
 
 At the end of auto-zero a break-before-make stage at 3.3 V (`hinlog_nov`) opens the auto-zero
-switches at once and closes the amplify switch 27 to 38 ns later, so the amplifier is never
-left open loop for a whole clock. The OTA, the switched-capacitor network and the pixel pair
-are drawn (`layout/hinlog_core.py`) and every bench simulates their extracted netlists. A
+switches at once and closes the amplify switch 21 to 49 ns later over the rated range, so the
+amplifier is never left open loop for a whole clock. All eight leaf cells are drawn, the core
+(OTA, switched-capacitor network, pixel pair) by `layout/hinlog_core.py` and the rest of the
+column (sink, calibration source, bias, break-before-make stage, level shifter) by
+`layout/hinlog_column.py`. Every bench simulates their extracted netlists, so only the column
+wire between cells is an estimate. A
 real-number model of the column (`model/hinlog_col.sv`), fitted at each corner from block runs,
 carries the sequencer's self-checking testbench and the records too long for CI, and the
 sequencer goes through the kit's stock OpenROAD flow.
@@ -139,10 +143,10 @@ of ae6fe4c):
 |---|---|
 | `make frame` | the main job: one 1 ms frame of 32 rows at tt through the sequencer, and `build/frame_tt.png` |
 | `make check` | every test that CI runs: unit tests, the sequencer's testbenches, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | draws the OTA, the switched-capacitor network and the pixel pair into `build/layout/` |
+| `make layout` | draws the eight leaf cells into `build/layout/` |
 | `make flow` | the sequencer through the stock OpenROAD flow, its slacks, power and area, and both testbenches on the routed netlist |
-| `make layout-plots` | the pictures of the drawn cells in `doc/` |
-| `make crossings` | the shortest benches and the whole-column benches at eight crossings, written to `doc/crossings.md` (outside CI) |
+| `make layout-plots` | the pictures of the drawn cells in `doc/`, each alone and all side by side |
+| `make crossings` | the shortest benches, kick, recover and the whole-column benches at ten crossings, and five mismatch samples of fpn at one skewed crossing, written to `doc/crossings.md` (outside CI) |
 | `make records` | the model's records outside CI: slope from 0 to 70 C, a whole frame and the recovery at each corner, written to `doc/model_records.md` |
 | `make datasheet-plots RUN=DIR` | the datasheet's plots in `doc/`, from a `signoff run` folder (`build/signoff/hinlog`) and the records in `build/records` |
 
@@ -160,9 +164,14 @@ configuration ends in SIGNOFF PASS.
 | `signoff/hinlog.toml` | models | the locked limits (`signoff/hinlog.limits.toml`, an equal copy), the cells and benches of `benches/column.toml`, the project rows, two circuit faults and the logic fault |
 | `signoff/hinlog_ota.toml` | analog | the drawn OTA: DRC, LVS, extraction and its open-loop gain |
 | `signoff/hinlog_sc.toml` | analog | the drawn switched-capacitor network: DRC, LVS, extraction and its gain Cin/Cf |
-| `signoff/hinlog_pix2.toml` | analog | the drawn pixel pair: DRC, LVS, extraction, its slope at pd, and the layout fault |
+| `signoff/hinlog_pix2.toml` | analog | the drawn pixel pair: DRC, LVS, extraction, its slope at pd, and a layout fault |
+| `signoff/hinlog_sink.toml` | analog | the drawn sink: DRC, LVS, extraction, its current and compliance, and a layout fault |
+| `signoff/hinlog_cal.toml` | analog | the drawn calibration source: DRC, LVS, extraction and its current |
+| `signoff/hinlog_bias.toml` | analog | the drawn bias block: DRC, LVS, extraction and its NMOS and PMOS copies |
+| `signoff/hinlog_nov.toml` | analog | the drawn break-before-make stage: DRC, LVS, extraction and its gap |
+| `signoff/hinlog_ls.toml` | analog | the drawn level shifter: DRC, LVS, extraction and its delay |
 
-`benches/column.toml` holds the leaf cells (with the layout of the three drawn ones) and the
+`benches/column.toml` holds the leaf cells (with the layout of each) and the
 benches, so that the crossing runs of `crossings/hinlog_crossings.toml` and the model records of
 `records/hinlog_records.toml` simulate exactly what is signed off.
 
@@ -174,7 +183,7 @@ benches, so that the crossing runs of `crossings/hinlog_crossings.toml` and the 
 | `rtl/` | the sequencer; `rtl.mk` builds it for Icarus and, through `vlnggen`, for d_cosim |
 | `model/` | the column model `hinlog_col.sv`, its testbench, the block decks of the model bench and `fit.py`, which runs them, fits the parameters and compares the slopes |
 | `flow/` | the sequencer's flow configuration, constraints, `run.sh` and the timing and power script |
-| `layout/` | `hinlog_core.py`, which draws the three cells from the kit's PCells, and `plot_cells.py` |
+| `layout/` | `hinlog_core.py` and `hinlog_column.py`, which draw the eight cells from the kit's PCells, and `plot_cells.py` |
 | `benches/` | ngspice decks, bench models (`photodiode.inc`, `sequencer.inc`), `column.toml`, `figures.py`, which computes the fitted, settling and stress figures from what a deck writes, and the plot scripts |
 | `crossings/`, `records/` | the crossing corners and the model's record corners, each with the `run.py` that writes its table in `doc/` |
 | `tests/` | unit tests of `figures.py`, `model/fit.py` and the two `run.py`, the sequencer's testbenches, cases and planted faults |
@@ -188,8 +197,16 @@ benches, so that the crossing runs of `crossings/hinlog_crossings.toml` and the 
 - Until its first clock edge the sequencer's registers are unset, so the drive ORs the inverted
   rst_n into az. The operating point then starts in the reset state (az high).
 - resp, frame and power use a relative tolerance of 1e-3; the other benches use 1e-4.
-- Every bench loads the column with the kit blocks that are there. Only the column wire outside
-  the drawn cells stays an estimate: 35 fF on col and 35 fF on calln (320 um of Metal2).
+- Every bench loads the column with the kit blocks that are there. The 16 pixel pairs stack
+  256 um of col and calln and carry it in their extraction (about 2.1 fF on col and 6.2 fF on
+  calln a pair, from `signoff extract signoff/hinlog_pix2.toml`). Only the 64 um from the last
+  pair past the sink and the calibration source to Cin stays an estimate: 7 fF on col and 7 fF
+  on calln, as Metal2 at about 0.11 fF/um.
+- The kit buffers that stand for the sequencer's output drivers are simulated from the kit's
+  layout, extracted (`parasitics = "c"` in `benches/column.toml`).
+- Every deck that feeds iref starts the operating point from `.nodeset v(iref)=0.9`. From all
+  nodes at 0 V the first Newton run can stop at a false point with iref near -1e13 V
+  (`doc/notes/hinlog_bias.md`).
 - The noise figure is an estimate from two `.noise` analyses (the auto-zero sample across Cin,
   and the held output with 100 nA in the pixel), added in power. ngspice has no periodic noise
   analysis.

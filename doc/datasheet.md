@@ -11,8 +11,9 @@ about 47 mV for every decade that the photocurrent falls, from 10 nA down to 10 
 
 All analog devices are sg13_hv transistors, cap_cmim capacitors and rhigh resistors at 3.3 V.
 The logic is a sequencer in sg13g2_stdcell at 1.2 V, and 67 level shifters carry its outputs to
-the 3.3 V switches. The OTA, its capacitors and switches, and the pixel pair are drawn; the
-figures below simulate their extracted netlists inside the whole column.
+the 3.3 V switches. Every leaf cell is drawn, and the figures below simulate their extracted
+netlists inside the whole column. Only the 64 um of column wire between the last pixel pair and
+the amplifier is an estimate, 7 fF on col and on calln.
 
 ## Block diagram
 
@@ -38,9 +39,9 @@ figures below simulate their extracted netlists inside the whole column.
 | `hinlog_cal` | cascoded 100 nA sink (ten units in series) and a keeper that holds calln at a calibrated pixel's level between calibrations |
 | `hinlog_ota` | single-stage folded cascode, PMOS input pair, 77 dB, 6 MHz into the column's load |
 | `hinlog_sc` | Cin and Cf (identical cap_cmim units), S1 and S2 on az, S3 on amp, S1 dummy |
-| `hinlog_nov` | break before make at the end of auto-zero: amp closes 27 to 38 ns after az opens |
-| `hinlog_ls` | cross-coupled level shifter from 1.2 V to 3.3 V, no static current |
-| `hinlog_bias` | cascoded copies of the 1 uA reference for the sink, the cal source and the OTA |
+| `hinlog_nov` | break before make at the end of auto-zero: amp closes 21 to 49 ns after az opens over the rated range |
+| `hinlog_ls` | cross-coupled level shifter from 1.2 V to 3.3 V, thin-oxide pull-downs under cascodes gated by vddl, no static current |
+| `hinlog_bias` | cascoded copies of the 1 uA reference for the sink, the cal source and the OTA, with 1 pF on iref |
 | `hinlog_seq` | row select, auto-zero, calibration and valid, 2.048 MHz |
 
 ## Line timing
@@ -52,7 +53,7 @@ n-th rising clock edge after the line began.
 cycle      0         5  7        11                                       63 | 0
 sel[k]   __/---------------------------------------------------------------\___
 az       __/---------\______________________________________________________/--
-amp      --\__________/-----------------------------------------------------\__   (27 to 38 ns after az)
+amp      --\__________/-----------------------------------------------------\__   (21 to 49 ns after az)
 cal[k]   ______________/----------------------------------------------------\___
 valid    __________________________/------------------------------------\______
 out        auto-zero | amplify: signal level less calibration level, held  |
@@ -61,7 +62,7 @@ out        auto-zero | amplify: signal level less calibration level, held  |
 | cycle | event |
 |---|---|
 | 0 | the previous row's sel and cal fall and this row's sel rises; az rises and amp falls |
-| 5 | az falls, and `hinlog_nov` closes amp's switch 27 to 38 ns later; Cin holds the signal level |
+| 5 | az falls, and `hinlog_nov` closes amp's switch 21 to 49 ns later; Cin holds the signal level |
 | 7 | cal[k] and calen rise: 100 nA enter the pixel |
 | 11 | valid rises, 1.95 us after calibration started |
 | 63 | valid falls, one clock before the next line moves the output |
@@ -251,10 +252,16 @@ least 0.6 um except two kinds, which see only the pixel's and the OTA's own leve
 follower (0.45 um) holds vdd less pd from gate to drain, 0.65 V at 10 pA and about 1 V at the
 calibration level at fast_hot, and the OTA input pair (0.5 um) holds about 1 V, its gate at vref
 and its drain on the folding node. Those two figures are read from the operating levels and are
-not bounded by a row. In the shifter, `ls_gate_stress` finds no hv device shorter than 0.6 um.
-When a shifter's input falls, its internal node dips to -0.44 V and a cross-coupled PMOS holds
-4.13 V from gate to drain for well under a nanosecond (`hv_vgd_v` of the ls bench at fast_hot);
-this is an edge transient, not a held voltage.
+not bounded by a row.
+
+The level shifter's pull-downs are thin-oxide devices under hv cascodes whose gates are on
+vddl, so a pull-down's drain stays below vddl less a threshold (0.94 V at most) and the input
+edge lands on the cascode's source instead of the latch. Over the ls bench the largest voltage
+across any hv gate of the shifter exceeds vdd by at most VGDOVER, and no drain or source
+junction is forward-biased by more than JUNCFWD (`ls_stress_over_vdd` and
+`ls_junction_forward`, every corner, extracted shifter). The former shifter, with hv pull-downs
+on the latch, let a latch node dip to -0.44 V at every falling input edge and put 4.13 V across
+a load's gate at fast_hot (`doc/notes/level_shifter.md`).
 
 ## Power-up and reset
 

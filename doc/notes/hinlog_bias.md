@@ -8,18 +8,19 @@ We now take nb from a low-voltage cascode diode fed straight by iref. A rhigh re
 
 The currents are schematic figures from a scratch testbench, not kept, that held a copied unit and its cascode on a bench source at each corner.
 
-## Bypass across rref and the operating point
+## Filter on iref and the operating point
 
 With the cascoded level shifter of review M1 in the column, resp and frame at tt stopped with
 "Timestep too small, trouble with node iref", on the schematic as well as on the extraction:
 resp in line 5 just after cal rose, frame in line 30 about 26 ns after amp rose, and the model
 bench's reduced column at the same amp edge. The old shifter ran the same decks through. iref
-is held only by the bench current source, rref and the gates of the two cascodes, so it is the
-highest-impedance node of the column, and whatever part of a switching edge reaches it through
-the cascodes' overlap capacitance meets almost nothing there. We did not find which part of the
-new shifter's edge is the one that reaches it.
+carries the gates of both cascodes of the bias block, so every edge that kicks nb or pc (the
+mirror gates of the sink, the cal source and the OTA) reaches it through their overlap
+capacitance, and it is held only by the bench current source and rref. We did not find which
+part of the new shifter's edge tips the solver there, and single runs are a poor guide: one
+change to any part of the column moves the failure to another edge or removes it.
 
-On the schematic resp at tt:
+On the schematic resp at tt, one run each:
 
 | change | result |
 |---|---|
@@ -31,21 +32,27 @@ On the schematic resp at tt:
 | 10/10 um NMOS capacitor from iref to gnd | stops |
 | 0.25 pF cap_cmim from iref to nb | runs through |
 
-The bias block now has a 0.25 pF cap_cmim across rref, from iref to nb. Above the settling
-time of rref (about 50 ns) it ties the cascode gates to nb, which carries every mirror gate of
-the column. The reference and its copies are unchanged at DC.
+The bypass from iref to nb was tried first, in a whole `signoff run`, and the column stopped on
+iref again in resp at tt and in one of the 40 fpn samples. A capacitor to nb also couples nb's
+own kicks into iref. The bias block now has 1 pF (cap_cmim, 20 x 33 um) from iref to gnd,
+which stands for the line that brings the reference to a sensor's columns as well. With rref
+and the diode it settles in about 0.2 us. The reference and its copies are unchanged at DC.
+It did not end the stops either: the next whole run stopped in frame at tt and in fpn sample 9,
+and the column went back to the signed-off shifter (`doc/notes/level_shifter.md`). The filter
+stays, because a reference line of that size is what a sensor gives the column.
 
 The capacitor exposed a second hazard, in the operating point. ngspice starts with a plain
-Newton run from every node at 0 V, where every device on nb is off. With the capacitor, that
-run ended with iref at -1.2e13 V and nb at -72 V, where the relative tolerance, taken on so
-large a voltage, calls it converged, and the bias cell's bench at tt read 4 fA instead of 1 uA
-in both copies. It did so with the capacitor to gnd on the schematic and with the capacitor to
-nb on the extraction, but not with the capacitor to nb on the schematic, so whether the first
-run lands in the true point depends on the order of the matrix. The sink cell's `.dc` sweep
-at slow_cold fell into the same false point, where ngspice's `noopiter` option, which sends the
-operating point straight to gmin stepping, did not reach. Every deck that feeds iref now gives
-`.nodeset v(iref)=0.9`, a starting guess near the true level (0.85 V at tt), and the operating
-point and the first point of every sweep then find the true point (0.988 uA at tt).
+Newton run from every node at 0 V, where every device on nb is off. With a cap_cmim on iref,
+that run ended with iref at -1.2e13 V and nb at -72 V, where the relative tolerance, taken on
+so large a voltage, calls it converged, and the bias cell's bench at tt read 4 fA instead of
+1 uA in both copies. It did so with the capacitor to gnd on the schematic and with the
+capacitor to nb on the extraction, but not with the capacitor to nb on the schematic, so
+whether the first run lands in the true point depends on the order of the matrix. The sink
+cell's `.dc` sweep at slow_cold fell into the same false point, where ngspice's `noopiter`
+option, which sends the operating point straight to gmin stepping, did not reach. Every deck
+that feeds iref now gives `.nodeset v(iref)=0.9`, a starting guess near the true level (0.85 V
+at tt), and the operating point and the first point of every sweep then find the true point
+(0.988 uA at tt).
 
-These runs are `signoff sim` runs of resp and of the bias cell's bench at tt, on commit 00e2105
-with each change in a copy of the tree.
+These runs are `signoff sim` runs of resp and of the bias cell's bench at tt and `signoff run
+signoff/hinlog.toml`, on commits 00e2105 and fbfa47d with each change in a copy of the tree.

@@ -1,4 +1,4 @@
-# hinlog_ls: cascoded pull-downs and the edge undershoot
+# hinlog_ls: the edge undershoot (review M1)
 
 ## Pull-downs at 0.6 um
 
@@ -7,6 +7,14 @@ see vddl only. The one that is off holds the whole vdd from gate to drain, thoug
 rates 3.3 V across the gate only for L of 0.6 um and more (design review, L5). They became
 11/0.6 um at ng = 2, the old W/L, and `ls_gate_stress` found no hv device shorter than 0.6 um
 in the cell.
+
+## Status
+
+The column runs the shifter with 11/0.6 um hv pull-downs on the latch nodes, as signed off, and
+review M1 is open: `ls_stress_over_vdd` reads 0.53 V at fast_hot (limit 0.1 V) and
+`ls_junction_forward` 0.44 V at tt (limit 0.2 V). Both rows stand in `signoff/pending`. The
+cascoded shifter below meets both, but the whole column did not run through with it, and the
+shifter is not drawn. The attempts are listed at the end of this note.
 
 ## Undershoot of the latch nodes (review M1)
 
@@ -20,7 +28,7 @@ With the other load's gate at vdd, 4.13 V stood across its oxide (about 4.16 V a
 substrate of an image sensor. `ls_gate_stress` read 0 throughout, because it reads only hv
 devices shorter than 0.6 um.
 
-We fixed it by moving the input edge off the latch node:
+The first repair moved the input edge off the latch node:
 
 - Each pull-down is now a thin-oxide NMOS of 1/0.13 um in series with an hv cascode of
   8/0.6 um whose gate is on vddl. The edge lands on the cascode's source, and the cascode keeps
@@ -55,7 +63,7 @@ saves every inner node of the cell (inb, mid_set, mid_reset, nset, nreset).
 
 The first one is for a project row, at most 0.1 V at every corner.
 
-## Results
+## Results of the cascoded shifter
 
 | corner | run | delay (ns) | swing (% of vdd) | hv_vgd_v (V) | hv_over_vdd_v (V) |
 |---|---|---|---|---|---|
@@ -73,20 +81,47 @@ swing is 100% everywhere, and hv_over_vdd_v is at most 0.050 V schematic and 0.0
 3.32 ns (extracted). junction_forward_v is at most 0.083 V, where the input inverter's output
 overshoots vddl.
 
-## Layout
-
-`layout/hinlog_column.py` draws the cell at a pitch of 6.8 um and a height of 22 um (150 um2), so a
-row of 67 is 456 um long. The set half is left of the middle and the reset half mirrors it. From
-the bottom: the gnd rail, the thin-oxide pull-downs and input inverter with its vddl well, the
-vddl rail that is also the cascodes' gate bar, then in one thick-oxide band the cascodes, a
-second gnd rail, the output inverters, the vdd rail and the loads. Rails, both wells and the
-thick oxide run across the whole width, so neighbours join. The cell and a row of three abutted
-copies pass the kit's DRC deck, and LVS matches. The extracted netlist keeps the schematic's
-net names, so the bench's probes of the inner nodes work on it unchanged.
-
 ## Runs
 
 The schematic figures come from `signoff sim signoff/hinlog.toml ls --corner X`, the extracted
-ones from `signoff run signoff/hinlog_ls.toml`, and the crossings from a copy of
-`crossings/hinlog_crossings.toml` with the extra corners, with and without the layout key, all on
-the circuits of commit 00e2105.
+ones from `signoff run signoff/hinlog_ls.toml`, the cell's configuration of kind analog at
+commit fbfa47d, and the crossings from a copy of `crossings/hinlog_crossings.toml` with the
+extra corners.
+
+## Attempts on M1
+
+1. Cascoded shifter, thin-oxide pull-downs (the sizes above, drawn at a pitch of 6.8 um, DRC
+   clean, LVS match). `hv_over_vdd_v` 0.048 V and `junction_forward_v` at most 0.083 V, extracted,
+   at every corner. With it the whole column stopped with "Timestep too small, trouble with node
+   iref" in `signoff run signoff/hinlog.toml` on commits 00e2105 and fbfa47d: resp and frame at
+   tt, the model bench at tt and fpn sample 9 at slow_cold, each at an amp, cal or select edge.
+   The same decks ran through with the old shifter. A 1 pF filter on iref
+   (`doc/notes/hinlog_bias.md`) moved the stops but did not end them. resp at tt with a relative
+   tolerance of 1e-4 instead of 1e-3 ran through in nine of nine mismatch samples, but fpn
+   sample 9 at 1e-4 stops at the same instant every time, so the tolerance only makes the
+   stops rarer.
+2. The same cascodes over the hv pull-downs (11/0.6 um). `hv_over_vdd_v` 0.16 V at fast_hot,
+   and resp at slow_cold and frame at tt stopped the same way.
+3. The thin-oxide cascoded shifter with a 0.3/0.13 um thin-oxide PMOS from each pull-down's
+   drain to vddl, so that node never floats. `hv_over_vdd_v` at most 0.039 V over seven corners
+   and crossings, frame at tt ran through, and resp at fast_hot and five of ten mismatch samples
+   of resp at tt stopped.
+4. The signed-off topology resized, schematic ls bench over seven corners and crossings:
+
+| pull-downs | output inverters (p/n) | hv_over_vdd_v, worst | delay, worst |
+|---|---|---|---|
+| 11/0.6 ng 2 | 6/3 um ng 2 | 0.35 V | 3.4 ns |
+| 5.5/0.6 ng 2 | 6/3 um ng 2 | 0.24 V | 3.5 ns |
+| 4/0.6 | 6/3 um ng 2 | 0.21 V | 4.2 ns |
+| 5.5/0.6 ng 2 | 12/6 um ng 4 | 0.15 V | 5.8 ns |
+| 4/0.6 | 12/6 um ng 4 | 0.13 V | 7.0 ns |
+| 3/0.6 | 12/6 um ng 4 | 0.10 V | 8.4 ns |
+| 4/0.6 | 24/12 um ng 8 | 0.075 V | 12.8 ns |
+
+The last line meets both rows with the delay inside 20 ns, at the cost of output inverters
+twelve times the signed-off size. Whether the whole column runs through with it, and how it is
+drawn at the pitch of the row, is the next step. The stops of attempts 1 to 3 came with the
+cascode in every form, and we did not find the device behind them.
+
+These figures come from `signoff sim` runs of the ls, resp, frame and fpn benches on copies of
+the tree with each change, on the circuits of commit fbfa47d.
