@@ -100,7 +100,7 @@ case now.
      - serious
      - A break-before-make stage at 3.3 V (``hinlog_nov``, inside
        ``hinlog_cds``): az follows the inverse of amp's input, and amp is the
-       NOR of az's input and a copy of it whose fall is delayed 21 to 49 ns
+       NOR of az's input and a copy of it whose fall is delayed 20 to 48 ns
        over the rated range by a ramp through a long PMOS onto a MIM
        capacitor. The sequencer moves az
        and amp on the same edge (cycle 5), az's switches open at once and
@@ -175,9 +175,10 @@ case now.
        (ss, 3.0 V, 70 C), while the documents said 27 to 38 ns and the reason
        of ``openloop_corners`` was derived from 38 ns.
      - moderate
-     - The gap is kept as it is, inside ``nov_gap`` everywhere. The documents
-       give the measured range, and the reason of ``openloop_corners`` is
-       taken from the excursion measured over the longest gap.
+     - The gap is kept as it is, inside ``nov_gap`` everywhere (20 to 48 ns
+       with the drawn stage). The documents give the measured range, and the
+       reason of ``openloop_corners`` is taken from the excursion measured over
+       the longest gap (45 mV) and the fastest measured rate (about 2 V/us).
      - ``nov_gap`` (column bench, every corner, and the drawn cell in
        ``signoff/hinlog_nov.toml``); ``openloop_corners``; both ends of the
        range as crossings ``ff_3v6_0c_bcs`` and ``ss_3v0_70c_wcs`` in
@@ -221,7 +222,7 @@ from the nov bench at the three corners and at both ends of the rated range
        and the closing step stalled the solver (``doc/notes/nonoverlap.md``).
    * - cycle 5
      - az falls and amp rises on one edge (was cycle 5 and cycle 6). az's
-       switches open first and amp's close 21 to 49 ns later. The S1 dummy,
+       switches open first and amp's close 20 to 48 ns later. The S1 dummy,
        gated by amp, still turns on only after inm is isolated, so it still
        takes its charge from inm.
    * - cycle 7

@@ -43,26 +43,6 @@ class MirrorRow(Row):
         (ntap if well else ptap)(self.top, x, self.tracks[net])
         self.strips.setdefault(net, []).append(x)
 
-    def route(self, lines_x, lines):
-        for net, y in self.tracks.items():
-            xs = list(self.strips.get(net, []))
-            for x in xs:
-                via(self.top, VIA1, x, y)
-            if net in lines_x:
-                xs.append(lines_x[net])
-                via(self.top, VIA2, lines_x[net], y)
-                lines.setdefault(net, []).append(y)
-            hline(self.top, METAL2, min(xs) - MIRROR_TRACK / 2, max(xs) + MIRROR_TRACK / 2, y, MIRROR_TRACK)
-        for (net, above), xs in self.contacts.items():
-            if net is None:
-                continue
-            y = self.bar_y(above)
-            ends = xs + ([lines_x[net]] if net in lines_x else [])
-            hline(self.top, METAL1, min(ends) - MIRROR_BAR / 2, max(ends) + MIRROR_BAR / 2, y, MIRROR_BAR)
-            if net in lines_x:
-                via_stack(self.top, lines_x[net], y)
-                lines.setdefault(net, []).append(y)
-
 
 def mirror_lines(top, lines_x, lines, ports):
     """Vertical Metal3 lines; a port's line runs down to the bottom edge and is labelled there."""
@@ -99,7 +79,7 @@ def draw_hinlog_sink(layout):
     x = row.unit(x, ("col", "nx"), "nc", length=1)
     row.tap(-MIRROR_TAP_OFFSET, "gnd")
     row.tap(x - MIRROR_GAP + MIRROR_TAP_OFFSET, "gnd")
-    row.route(SINK_LINE_X, lines)
+    row.route(lines, SINK_LINE_X)
 
     mirror_lines(top, SINK_LINE_X, lines, SINK_PORTS)
     mirror_oxide(top)
@@ -146,7 +126,7 @@ def draw_hinlog_cal(layout):
     box(top, NWELL, 8.0 - 0.62, CAL_KEEPER_Y - 0.62, tie + 0.5 + 0.62, keeper.tracks["vdd"] + 0.5 + 0.62)
 
     for row in (units, keeper):
-        row.route(CAL_LINE_X, lines)
+        row.route(lines, CAL_LINE_X)
 
     mirror_lines(top, CAL_LINE_X, lines, CAL_PORTS)
     mirror_oxide(top)
@@ -241,7 +221,7 @@ def draw_hinlog_bias(layout):
     rows.append(pmos)
 
     for row in rows:
-        row.route(BIAS_LINE_X, lines)
+        row.route(lines, BIAS_LINE_X)
     frame = top.bbox()
 
     # RESISTORS

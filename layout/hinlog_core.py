@@ -225,25 +225,26 @@ class Row:
     def bar_y(self, above):
         return self.y + self.height + OTA_CONTACT_OFFSET if above else self.y - OTA_CONTACT_OFFSET
 
-    def route(self, lines):
+    def route(self, lines, lines_x=OTA_LINE_X):
         """Metal2 tracks over the strips, Metal1 gate bars, and their vias to the Metal3 lines."""
         for net, y in self.tracks.items():
             xs = list(self.strips.get(net, []))
             for x in xs:
                 via(self.top, VIA1, x, y)
-            if net in OTA_LINE_X:
-                xs.append(OTA_LINE_X[net])
-                via(self.top, VIA2, OTA_LINE_X[net], y)
+            if net in lines_x:
+                xs.append(lines_x[net])
+                via(self.top, VIA2, lines_x[net], y)
                 lines.setdefault(net, []).append(y)
             hline(self.top, METAL2, min(xs) - OTA_TRACK / 2, max(xs) + OTA_TRACK / 2, y, OTA_TRACK)
         for (net, above), xs in self.contacts.items():
             if net is None:
                 continue
             y = self.bar_y(above)
-            ends = xs + [OTA_LINE_X[net]]
+            ends = xs + ([lines_x[net]] if net in lines_x else [])
             hline(self.top, METAL1, min(ends) - OTA_BAR / 2, max(ends) + OTA_BAR / 2, y, OTA_BAR)
-            via_stack(self.top, OTA_LINE_X[net], y)
-            lines.setdefault(net, []).append(y)
+            if net in lines_x:
+                via_stack(self.top, lines_x[net], y)
+                lines.setdefault(net, []).append(y)
 
 
 def track_positions(y, nets, pitch=0.65, first=0.35):

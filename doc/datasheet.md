@@ -11,9 +11,10 @@ about 47 mV for every decade that the photocurrent falls, from 10 nA down to 10 
 
 All analog devices are sg13_hv transistors, cap_cmim capacitors and rhigh resistors at 3.3 V.
 The logic is a sequencer in sg13g2_stdcell at 1.2 V, and 67 level shifters carry its outputs to
-the 3.3 V switches. Every leaf cell is drawn, and the figures below simulate their extracted
-netlists inside the whole column. Only the 64 um of column wire between the last pixel pair and
-the amplifier is an estimate, 7 fF on col and on calln.
+the 3.3 V switches. Every leaf cell but the level shifter is drawn, and the figures below
+simulate their extracted netlists inside the whole column, with the shifter from its schematic.
+The 64 um of column wire between the last pixel pair and the amplifier is an estimate, 7 fF on
+col and on calln.
 
 ## Block diagram
 
@@ -39,8 +40,8 @@ the amplifier is an estimate, 7 fF on col and on calln.
 | `hinlog_cal` | cascoded 100 nA sink (ten units in series) and a keeper that holds calln at a calibrated pixel's level between calibrations |
 | `hinlog_ota` | single-stage folded cascode, PMOS input pair, 77 dB, 6 MHz into the column's load |
 | `hinlog_sc` | Cin and Cf (identical cap_cmim units), S1 and S2 on az, S3 on amp, S1 dummy |
-| `hinlog_nov` | break before make at the end of auto-zero: amp closes 21 to 49 ns after az opens over the rated range |
-| `hinlog_ls` | cross-coupled level shifter from 1.2 V to 3.3 V, thin-oxide pull-downs under cascodes gated by vddl, no static current |
+| `hinlog_nov` | break before make at the end of auto-zero: amp closes 20 to 48 ns after az opens over the rated range |
+| `hinlog_ls` | cross-coupled level shifter from 1.2 V to 3.3 V, no static current |
 | `hinlog_bias` | cascoded copies of the 1 uA reference for the sink, the cal source and the OTA, with 1 pF on iref |
 | `hinlog_seq` | row select, auto-zero, calibration and valid, 2.048 MHz |
 
@@ -53,7 +54,7 @@ n-th rising clock edge after the line began.
 cycle      0         5  7        11                                       63 | 0
 sel[k]   __/---------------------------------------------------------------\___
 az       __/---------\______________________________________________________/--
-amp      --\__________/-----------------------------------------------------\__   (21 to 49 ns after az)
+amp      --\__________/-----------------------------------------------------\__   (20 to 48 ns after az)
 cal[k]   ______________/----------------------------------------------------\___
 valid    __________________________/------------------------------------\______
 out        auto-zero | amplify: signal level less calibration level, held  |
@@ -62,7 +63,7 @@ out        auto-zero | amplify: signal level less calibration level, held  |
 | cycle | event |
 |---|---|
 | 0 | the previous row's sel and cal fall and this row's sel rises; az rises and amp falls |
-| 5 | az falls, and `hinlog_nov` closes amp's switch 21 to 49 ns later; Cin holds the signal level |
+| 5 | az falls, and `hinlog_nov` closes amp's switch 20 to 48 ns later; Cin holds the signal level |
 | 7 | cal[k] and calen rise: 100 nA enter the pixel |
 | 11 | valid rises, 1.95 us after calibration started |
 | 63 | valid falls, one clock before the next line moves the output |
@@ -102,84 +103,88 @@ fast_hot (ff, 3.6 V, 70 C, passives bcs). Each figure is the worst over the corn
 fixed-seed mismatch samples at slow_cold, that is, the one nearest its limit, with where it
 occurred and its margin to that limit.
 
-- Extracted core, model and logic: `bash .ci/run` on commit ae6fe4c in a fresh clone with an
-  empty HOME, on an 8-core machine (2026-12-23); the four configurations end in SIGNOFF PASS.
-  hinlog_ota, hinlog_sc and hinlog_pix2 are simulated from their capacitance-only extractions;
-  bias, sink, cal source, level shifters and the break-before-make stage are not drawn and stay
-  schematic, and the column wire outside the drawn cells is a 35 fF estimate on col and on
-  calln.
-- Schematic: `signoff sim signoff/hinlog.toml` with every bench and `--schematic` on commit
-  4d088fa, whose circuits are the same.
+- Extracted: `bash .ci/run` on commit 29e5f10 in a fresh clone with an empty HOME, on an 8-core
+  machine (2026-12-23). Every cell but the level shifter is simulated from its capacitance-only
+  extraction, the shifter from its schematic, and the column wire outside the drawn cells is a
+  7 fF estimate on col and on calln. `signoff/hinlog.toml` ends in SIGNOFF OPEN with the two
+  rows of review M1 pending, and the seven configurations of the drawn cells in SIGNOFF PASS.
+- Schematic: `signoff sim signoff/hinlog.toml` with every transistor bench and `--schematic` on
+  commit 29e5f10.
 - Kit: IHP SG13G2 open PDK 0.3.0 as installed under `$PDK_ROOT`, ngspice 45, signoff 1.6c.
-- Plots: `make datasheet-plots` (`benches/plot_datasheet.py`) from the folder of the CI run
-  above and from `make records`; the records come from the model with parameters fitted on the
-  extracted core.
+- Plots: `make datasheet-plots` (`benches/plot_datasheet.py`) from the folder of the CI run of
+  ae6fe4c and from `make records`; the records come from the model with parameters fitted on
+  the extracted core of that run.
 
-| row | limit | schematic | extracted core | margin | unit |
+| row | limit | schematic | extracted | margin | unit |
 |---|---|---|---|---|---|
-| slope | 35 to 65 | 56.5 (fast_hot) | 44.0 (slow_cold) | 9.0 | mV/dec |
-| linearity | at most 12 | 0.62 (tt) | 0.71 (tt) | 11.3 | mV |
-| span | 105 to 195 | 169 (fast_hot) | 132 (slow_cold) | 27 | mV |
-| frame, 32 rows at tt | at most 12 | 0.77 | 0.94 | 11.1 | mV |
-| fpn_10p, sigma | at most 4 | 0.67 | 0.69 | 3.3 | mV |
-| fpn_1n, sigma | at most 4 | 0.55 | 0.53 | 3.5 | mV |
-| fpn_10n, sigma | at most 4 | 0.49 | 0.45 | 3.5 | mV |
-| fpn_raw, sigma before correction | reported | 13.3 | 13.6 | | mV |
-| col_headroom at 110 nA | at least 400 | 1022 (sample 24) | 1023 (sample 9) | 623 | mV |
-| sink_saturated | at least 0 | 816 (sample 24) | 818 (sample 9) | 818 | mV |
-| settle_col_select | at most 1000 | 97 (fast_hot) | 99 (fast_hot) | 901 | ns |
-| settle_col_cal | at most 1000 | 291 (fast_hot) | 396 (fast_hot) | 604 | ns |
-| settle_out_select | at most 1000 | 125 (fast_hot) | 130 (fast_hot) | 870 | ns |
-| settle_out_cal | at most 1000 | 418 (fast_hot) | 506 (fast_hot) | 494 | ns |
+| slope | 35 to 65 | 56.5 (fast_hot) | 44.0 (slow_cold) | 8.98 | mV/dec |
+| linearity | at most 12 | 0.62 (tt) | 0.711 (tt) | 11.3 | mV |
+| span | 105 to 195 | 169 (fast_hot) | 132 (slow_cold) | 26.6 | mV |
+| frame, 32 rows at tt | at most 12 | 0.772 | 0.941 | 11.1 | mV |
+| fpn_10p, sigma | at most 4 | 0.638 (slow_cold) | 0.538 (slow_cold) | 3.46 | mV |
+| fpn_1n, sigma | at most 4 | 0.535 (slow_cold) | 0.487 (slow_cold) | 3.51 | mV |
+| fpn_10n, sigma | at most 4 | 0.474 (slow_cold) | 0.451 (slow_cold) | 3.55 | mV |
+| fpn_raw, sigma before correction | reported | 13.3 (slow_cold) | 14.2 (slow_cold) |  | mV |
+| col_headroom at 110 nA | at least 400 | 1021 (sample 24) | 1027 (sample 34) | 627 | mV |
+| sink_saturated | at least 0 | 816 (sample 24) | 824 (sample 34) | 824 | mV |
+| settle_col_select | at most 1000 | 95.9 (fast_hot) | 97.2 (fast_hot) | 903 | ns |
+| settle_col_cal | at most 1000 | 262 (fast_hot) | 342 (fast_hot) | 658 | ns |
+| settle_out_select | at most 1000 | 126 (fast_hot) | 131 (fast_hot) | 869 | ns |
+| settle_out_cal | at most 1000 | 393 (fast_hot) | 458 (fast_hot) | 542 | ns |
 | recovery at 10 pA | at most 1000 | 431 (fast_hot) | 442 (fast_hot) | 558 | us |
 | power at tt | at most 60 | 40.3 | 40.3 | 19.7 | uW |
-| stability, auto-zero loop | at least 60 | 77.5 (fast_hot) | 76.5 (fast_hot) | 16.5 | deg |
-| noise at 10 pA, estimate (stretch) | at most 1 | 0.47 (fast_hot) | 0.45 (fast_hot) | 0.55 | mV rms |
-| model_slope, model against transistors | at most 3 | | 0.22 (fast_hot) | 2.78 | % |
-| seq_bench, model and RTL | 0 | | 0 | | errors |
-| seq_reset, RTL | 0 | | 0 | | outputs |
-| seq_route, routed netlist | 0 | | 0 | | violations |
-| seq_setup_slow, 5% derate | at least 0 | | 9.10 | 9.10 | ns |
-| seq_hold_slow, 5% derate | at least 0 | | 0.341 | 0.341 | ns |
-| seq_setup_fast, 5% derate | at least 0 | | 9.62 | 9.62 | ns |
-| seq_hold_fast, 5% derate | at least 0 | | 0.113 | 0.113 | ns |
+| stability, auto-zero loop | at least 60 | 77.6 (fast_hot) | 76.5 (fast_hot) | 16.5 | deg |
+| noise at 10 pA, estimate (stretch) | at most 1 | 0.478 (fast_hot) | 0.46 (fast_hot) | 0.54 | mV rms |
+| model_slope, model against transistors | at most 3 |  | 0.217 (fast_hot) | 2.78 | % |
+| seq_bench, model and RTL | 0 |  | 0 |  | errors |
+| seq_reset, RTL | 0 |  | 0 |  | outputs |
+| seq_route, routed netlist | 0 |  | 0 |  | violations |
+| seq_setup_slow, 5% derate | at least 0 |  | 9.10 | 9.10 | ns |
+| seq_hold_slow, 5% derate | at least 0 |  | 0.341 | 0.341 | ns |
+| seq_setup_fast, 5% derate | at least 0 |  | 9.62 | 9.62 | ns |
+| seq_hold_fast, 5% derate | at least 0 |  | 0.113 | 0.113 | ns |
 
 The model row compares the column model with the transistors' reduced column on the same
 seven rows at the same corner, inside one run of the model bench. The sequencer rows come from
 Icarus and from the stock OpenROAD flow, where no transistor corner applies. signoff calls the
-extracted figures "met on the schematic" because the undrawn blocks are schematic in the same
-benches.
+extracted figures "met on the schematic" where the level shifter, which is not drawn, is in the
+bench.
 
 The project's own rows, from the same runs:
 
-| row | limit | schematic | extracted core | unit | what it bounds |
+| row | limit | schematic | extracted | unit | what it bounds |
 |---|---|---|---|---|---|
 | kick_pd | at most 4 | 2.42 (fast_hot) | 1.49 (fast_hot) | mV | select kick on pd |
-| kick_drift_500p | at most 2 | 0.55 (fast_hot) | 0.11 (fast_hot) | mV | column drift after select |
-| kick_drift_300p | at most 2 | 0.41 (fast_hot) | 0.24 (fast_hot) | mV | column drift after select |
-| openloop_corners | at most 150 | 70 (fast_hot) | 54 (fast_hot) | mV | out during the break before make |
-| openloop_samples | at most 150 | 62 (sample 20) | 44 (sample 17) | mV | the same over the 40 samples |
-| slope_spread, sigma (stretch) | reported | 0.11 | 0.13 | mV/dec | slope over the 40 samples |
-| nov_gap | 10 to 100 | 26.7 (fast_hot) | 26.7 (fast_hot) | ns | break before make |
+| kick_drift_500p | at most 2 | 0.553 (fast_hot) | 0.11 (fast_hot) | mV | column drift after select |
+| kick_drift_300p | at most 2 | 0.409 (fast_hot) | 0.239 (fast_hot) | mV | column drift after select |
+| openloop_corners | at most 150 | 68.2 (fast_hot) | 51.0 (fast_hot) | mV | out during the break before make |
+| openloop_samples | at most 150 | 62.2 (sample 1) | 42.1 (sample 4) | mV | the same over the 40 samples |
+| hold_droop | at most 1 | 0.004 (fast_hot) | 0.015 (fast_hot) | mV | held output from cycle 15 to cycle 63 |
+| slope_spread, sigma (stretch) | reported | 0.116 (slow_cold) | 0.103 (slow_cold) | mV/dec | slope over the 40 samples |
+| nov_gap | 10 to 100 | 26.7 (fast_hot) | 25.6 (fast_hot) | ns | break before make |
 | ls_delay | at most 20 | 2.25 (slow_cold) | 2.25 (slow_cold) | ns | level shifter |
-| ls_swing | at least 99 | 100 | 100 | % of vdd | level shifter |
-| ls_gate_stress, fast_hot | at most 1.5 | 0 | 0 | V | hv devices under 0.6 um in the shifter (there are none) |
+| ls_swing | at least 99 | 100 (tt) | 100 (tt) | % of vdd | level shifter |
+| ls_gate_stress, fast_hot | at most 1.5 | 0 (fast_hot) | 0 (fast_hot) | V | hv devices under 0.6 um in the shifter (there are none) |
+| ls_stress_over_vdd | at most 0.1 | 0.532 (fast_hot) | 0.533 (fast_hot) | V | largest hv gate voltage of the shifter less vdd (unmet, pending) |
+| ls_junction_forward | at most 0.2 | 0.441 (tt) | 0.44 (tt) | V | largest forward junction voltage of the shifter (unmet, pending) |
 | pix_slope_pd | 50 to 72 | 54.3 (slow_cold) | 54.3 (slow_cold) | mV/dec | pixel at DC |
-| pix_load_ic | at most 0.1 | 0.042 (slow_cold) | 0.042 (slow_cold) | | pixel load at 110 nA |
+| pix_load_ic | at most 0.1 | 0.0423 (slow_cold) | 0.0423 (slow_cold) |  | pixel load at 110 nA |
 | sink_current | 0.95 to 1.05 | 0.984 (slow_cold) | 0.984 (slow_cold) | uA | bias copy |
 | cal_current | 90 to 110 | 102 (fast_hot) | 102 (fast_hot) | nA | bias copy |
 | ota_current | 6 to 9 | 8.09 (fast_hot) | 8.09 (fast_hot) | uA | bias copy |
-| cds_error | -15 to 15 | 12.3 (fast_hot) | -2.2 (slow_cold) | mV | held-output offset |
+| cds_error | -15 to 15 | 12.3 (fast_hot) | -2.18 (slow_cold) | mV | held-output offset |
 | stability_amp | at least 60 | 86.3 (fast_hot) | 87.5 (fast_hot) | deg | amplify loop |
-| model_ical | 90 to 110 | | 102.3 (fast_hot) | nA | calibration current as the model bench fits it |
-| seq_schedule | 0 | | 0 | errors | sequencer outputs against the line schedule |
+| model_ical | 90 to 110 |  | 102 (fast_hot) | nA | calibration current as the model bench fits it |
+| seq_schedule | 0 |  | 0 |  | sequencer outputs against the line schedule |
 | gate_schedule, gate_reset, gate_bench | 0 | | 0, 0, 0 | | both testbenches on the routed netlist |
 
 The schematic devices carry the kit model's estimated overlap and fringe capacitance, which
 the extraction replaces, so the kick and the held-output offset read larger on the schematic.
 
-The sections below take their figures from the CI run of ae6fe4c with the core extracted,
-unless they name another run.
+The sections below take their figures from the CI run of ae6fe4c, in which the OTA, the
+switched-capacitor network and the pixel pair were extracted and the other cells schematic,
+unless they name another run. The tables above give the same rows with every cell but the
+level shifter extracted.
 
 ![held output against photocurrent](held_output.png)
 
@@ -225,7 +230,8 @@ fast_hot, against a stretch limit of 1 mV rms.
 ## Settling and recovery
 
 After select the column settles into 2 mV within 99 ns and the output within 130 ns; after
-calibration switching within 396 and 506 ns (fast_hot, the slowest). A 10 pA pixel is back
+calibration switching within 396 and 506 ns (fast_hot, the slowest). While valid is high the held output moves by at most 0.015 mV from cycle 15 to cycle 63
+(`hold_droop`, resp bench at fast_hot, CI run of 29e5f10, limit 1 mV). A 10 pA pixel is back
 within 2 mV of its level 326 to 442 us after its calibration ends, against 970 us before its
 next sample; the model gives 328 to 446 us (`make records` on commit e8e0ff3).
 
@@ -254,14 +260,13 @@ calibration level at fast_hot, and the OTA input pair (0.5 um) holds about 1 V, 
 and its drain on the folding node. Those two figures are read from the operating levels and are
 not bounded by a row.
 
-The level shifter's pull-downs are thin-oxide devices under hv cascodes whose gates are on
-vddl, so a pull-down's drain stays below vddl less a threshold (0.94 V at most) and the input
-edge lands on the cascode's source instead of the latch. Over the ls bench the largest voltage
-across any hv gate of the shifter exceeds vdd by at most VGDOVER, and no drain or source
-junction is forward-biased by more than JUNCFWD (`ls_stress_over_vdd` and
-`ls_junction_forward`, every corner, extracted shifter). The former shifter, with hv pull-downs
-on the latch, let a latch node dip to -0.44 V at every falling input edge and put 4.13 V across
-a load's gate at fast_hot (`doc/notes/level_shifter.md`).
+In the shifter, `ls_gate_stress` finds no hv device shorter than 0.6 um. When a shifter's input
+falls, its internal node dips to -0.44 V and a cross-coupled PMOS holds up to 0.53 V more than
+vdd from gate to drain (4.13 V at fast_hot) for well under a nanosecond, and the dip
+forward-biases a drain junction by up to 0.44 V. This is review M1, and it is open: the rows
+`ls_stress_over_vdd` (0.1 V) and `ls_junction_forward` (0.2 V) are unmet and stand in
+`signoff/pending`. A cascoded shifter meets both but did not let the whole column run through
+in simulation (`doc/notes/level_shifter.md`).
 
 ## Power-up and reset
 
@@ -325,33 +330,56 @@ e8e0ff3, `doc/model_records.md`): the slope from 0 to 70 C, a frame of 32 rows a
 
 ## Crossings
 
-Each block's shortest bench and the whole-column benches resp and power also ran outside CI at
-eight crossings of the rated range (`make crossings`, `doc/crossings.md`, generated on commit
-4d088fa, extracted core). All 64 runs ran through and every figure held its row's limit. The
-extremes were:
+Each block's shortest bench, kick, recover and the whole-column benches resp and power also ran
+outside CI at ten crossings of the rated range (`make crossings`, `doc/crossings.md`, generated
+on commit 29e5f10 with every cell but the level shifter extracted), and five mismatch samples
+of the fpn bench ran at fs, 3.6 V, 70 C. Of the 100 runs one stopped: resp at sf, 3.6 V, 0 C,
+with "Timestep too small" on iref at the first calibration edge, so that crossing has no slope,
+span or linearity. The two rows of review M1 are missed at every crossing, as at the corners.
+Every other figure held its row's limit. The extremes were:
 
-| crossing | slope (mV/dec) | span (mV) | out after cal (ns) | power (uW) | ls delay (ns) |
-|---|---|---|---|---|---|
-| ss, 3.0 V, 0 C, passives bcs | 43.7 | 131 | 409 | 36.7 | 2.25 |
-| ff, 3.0 V, 70 C, passives wcs | 54.8 | 164 | 543 | 36.6 | 2.07 |
-| ss, 3.6 V, 70 C | 54.9 | 164 | 535 | 44.1 | 2.31 |
-| sf, 3.0 V, 0 C | 44.0 | 132 | 427 | 36.5 | 1.93 |
-| fs, 3.0 V, 0 C | 44.1 | 132 | 426 | 36.5 | 1.97 |
-| sf, 3.6 V, 0 C | 44.4 | 133 | 439 | 44.0 | 1.69 |
-| sf, 3.6 V, 70 C | 55.0 | 164 | 534 | 44.2 | 2.00 |
-| fs, 3.6 V, 70 C | 55.1 | 165 | 533 | 44.1 | 2.02 |
+| crossing | slope (mV/dec) | span (mV) | out after cal (ns) | recovery (us) | kick (mV) | gap (ns) | power (uW) | ls delay (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 3.0 V, 0 C, passives bcs | 43.7 | 131 | 371 | 326 | 1.20 | 29.8 | 36.7 | 2.25 |
+| ff, 3.0 V, 70 C, passives wcs | 54.8 | 164 | 501 | 442 | 1.51 | 39.4 | 36.6 | 2.07 |
+| ff, 3.6 V, 0 C, passives bcs | 44.5 | 133 | 373 | 344 | 1.19 | 19.9 | 44.1 | 1.32 |
+| ss, 3.0 V, 70 C, passives wcs | 54.5 | 163 | 504 | 420 | 1.50 | 47.5 | 36.5 | 2.67 |
+| ss, 3.6 V, 70 C | 54.9 | 164 | 487 | 420 | 1.46 | 33.7 | 44.1 | 2.31 |
+| sf, 3.0 V, 0 C | 44.0 | 132 | 388 | 330 | 1.21 | 30.4 | 36.5 | 1.93 |
+| fs, 3.0 V, 0 C | 44.1 | 132 | 388 | 339 | 1.21 | 30.5 | 36.5 | 1.97 |
+| sf, 3.6 V, 0 C | stopped | stopped | 395 | 331 | 1.17 | 24.2 | 44.0 | 1.69 |
+| sf, 3.6 V, 70 C | 55.0 | 164 | 485 | 425 | 1.47 | 31.1 | 44.2 | 2.00 |
+| fs, 3.6 V, 70 C | 55.1 | 165 | 486 | 436 | 1.48 | 30.8 | 44.2 | 2.02 |
 
-vddl was at its low end, 1.08 V, in every crossing.
+vddl was 1.32 V at ff, 3.6 V, 0 C and 1.08 V at every other crossing. The open-loop excursion
+over the five mismatch samples at fs, 3.6 V, 70 C was 50.0 to 52.9 mV (limit 150 mV).
 
 ## Drawn cells
 
-| cell | size | row on the cell, extracted |
-|---|---|---|
-| hinlog_ota | 31.0 x 32.4 um | open-loop gain 76.2 to 76.9 dB (at least 60) |
-| hinlog_sc | 1376 um2 | Cin/Cf 0.998 (0.98 to 1.02) |
-| hinlog_pix2 | 18 x 16 um | pd slope 54.3 to 67.5 mV/dec (50 to 72) |
+Every leaf cell but the level shifter is drawn from the kit's PCells, the core by
+`layout/hinlog_core.py` and the sink, calibration source, bias and break-before-make stage by
+`layout/hinlog_column.py`. The sink unit, the ten series units of the calibration source and the
+bias block's reference and copy units are one 4/2 um device in one orientation, with dummies at
+the row ends; in the bias block the reference and copy strings interleave unit by unit, and the
+rhigh resistors have a dummy on each side. Each cell passes the kit's DRC deck and LVS in its
+configuration of kind analog, and its row is simulated on its extraction, in the CI run of
+29e5f10.
 
-Each passes the kit's DRC deck and LVS in its configuration of kind analog, and the row on the
-cell is simulated on its extraction, in the CI run of ae6fe4c.
+| cell | size (um) | row on the cell, extracted, over the three corners | limit |
+|---|---|---|---|
+| hinlog_ota | 31.0 x 32.4 | open-loop gain 76.2 to 76.9 dB | at least 60 dB |
+| hinlog_sc | 37.3 x 36.9 | Cin/Cf 0.998 | 0.98 to 1.02 |
+| hinlog_pix2 | 18.0 x 16.0 | pd slope 54.3 to 67.5 mV/dec | 50 to 72 mV/dec |
+| hinlog_sink | 15.4 x 7.9 | current 0.984 to 1.001 uA; compliance 203 to 222 mV | 0.95 to 1.05 uA; at most 300 mV |
+| hinlog_cal | 42.6 x 15.6 | current 100.1 to 102.2 nA | 90 to 110 nA |
+| hinlog_bias | 36.4 x 67.8 | NMOS copy 0.984 to 1.001 uA, PMOS copy 1.001 to 1.008 uA | 0.95 to 1.05 uA each |
+| hinlog_nov | 22.0 x 12.1 | gap 28.8 to 37.5 ns | 10 to 100 ns |
 
 ![hinlog_ota](hinlog_ota.png) ![hinlog_sc](hinlog_sc.png) ![hinlog_pix2](hinlog_pix2.png)
+
+![hinlog_sink](hinlog_sink.png) ![hinlog_cal](hinlog_cal.png) ![hinlog_bias](hinlog_bias.png)
+![hinlog_nov](hinlog_nov.png)
+
+All seven side by side at one scale:
+
+![drawn cells](hinlog_cells.png)

@@ -64,8 +64,9 @@ The three sign-off corners do not hold the ends of the gap. The long PMOS is fas
 it. On the schematic stage the nov bench gives 21.1 ns at ff, 3.6 V, 0 C with the passives at
 bcs and 49.1 ns at ss, 3.0 V, 70 C with the passives at wcs, against 27.2 to 38.5 ns at the
 three corners. The drawn stage's own bench (`benches/nov_cell.sp`, extraction) gives 23.1 and
-47.8 ns there. Both ends stay inside the 10 to 100 ns of `nov_gap`, so the delay is kept, and
-the two ends are now crossings of `make crossings`.
+47.8 ns there, and the column's nov bench with the drawn stage gives 19.9 and 47.5 ns
+(`doc/crossings.md`, commit 29e5f10). Both ends stay inside the 10 to 100 ns of `nov_gap`, so the
+delay is kept, and the two ends are now crossings of `make crossings`.
 
-These figures come from `signoff sim` runs of the nov bench and of the cell's bench at those
-corners, on the shifters of commit 00e2105.
+The schematic and cell figures come from `signoff sim` runs of the nov bench and of the cell's
+bench at those corners, on commit 00e2105.
