@@ -247,12 +247,13 @@ benches, so that the crossing runs of `crossings/hinlog_crossings.toml` and the 
 
 ## CI time
 
-The CI run named above took 18.3 minutes of wall time and 71.3 core-minutes (user and system
-time of the whole `.ci/run`, from `/usr/bin/time`) on 8 cores, within the aim of 30 minutes. The
-machine ran `make crossings` and part of a schematic run at the same time, so the wall
-time is longer than the run alone would take; the core-minutes are those of `.ci/run` alone.
-The main configuration's rows took 862 s of that, its three faults 147 s, and the seven
-configurations of the drawn cells well under a minute each.
+`bash .ci/run` on commit c114f5f, whose circuits are those of the results above, in a fresh
+clone with an empty HOME on an otherwise idle 8-core machine, took 12.3 minutes of wall time
+and 70.7 core-minutes (user and system time of the whole `.ci/run`, from `/usr/bin/time`),
+within the aim of 30 minutes. The main configuration's rows took 504 s of that, its three
+faults 146 s, and the seven configurations of the drawn cells well under a minute each. The run
+of 29e5f10 named in the results took 18.3 minutes and 71.3 core-minutes, while the machine also
+ran `make crossings`.
 
 An earlier run on 2 cores (`.ci/run` pinned with `taskset -c 0,1`, clean clone of commit
 0a23d95, empty HOME, 2026-12-23), with only the core drawn, took 31.4 minutes of wall time and
