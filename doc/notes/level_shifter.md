@@ -119,9 +119,19 @@ extra corners.
 | 4/0.6 | 24/12 um ng 8 | 0.075 V | 12.8 ns |
 
 The last line meets both rows with the delay inside 20 ns, at the cost of output inverters
-twelve times the signed-off size. Whether the whole column runs through with it, and how it is
-drawn at the pitch of the row, is the next step. The stops of attempts 1 to 3 came with the
-cascode in every form, and we did not find the device behind them.
+twelve times the signed-off size.
+
+5. That last line in the whole column, schematic, with 16 mismatch samples: resp stopped at tt
+   and in 13 of 16 samples, frame at tt and in 15 of 16 samples, all on iref, while resp at
+   slow_cold and fast_hot and the 16 fpn samples ran through.
+
+So the stops do not need the cascode. They grow with the drive of the shifter's output
+inverters, which set how hard the switch lines (sel, cal, az, amp) are driven: the signed-off
+2/1 um inverters run through, the 6/3 um ones of attempts 1 and 3 stop now and then, and the
+24/12 um ones stop in most runs. The next attempt should keep the output edge of the
+signed-off shifter and move the undershoot off the latch in another way, and the column's
+solver trouble at sharp switch edges is worth a look of its own.
 
 These figures come from `signoff sim` runs of the ls, resp, frame and fpn benches on copies of
-the tree with each change, on the circuits of commit fbfa47d.
+the tree with each change, on the circuits of commit fbfa47d, and for attempt 5 on those of
+commit c733587.
