@@ -128,7 +128,8 @@ twelve times the signed-off size.
 So the stops do not need the cascode. They grow with the drive of the shifter's output
 inverters, which set how hard the switch lines (sel, cal, az, amp) are driven: the signed-off
 2/1 um inverters run through, the 6/3 um ones of attempts 1 and 3 stop now and then, and the
-24/12 um ones stop in most runs. The next attempt should keep the output edge of the
+24/12 um ones stop in most runs. The cascoded shifter with 2/1 um inverters also stopped, in one
+resp run at tt of one, so the drive is not the whole story. The next attempt should keep the output edge of the
 signed-off shifter and move the undershoot off the latch in another way, and the column's
 solver trouble at sharp switch edges is worth a look of its own.
 
