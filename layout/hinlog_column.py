@@ -6,8 +6,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from hinlog_core import (GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICK_OXIDE,
                          TOPMETAL1, TOPMETAL1_WIDTH, VIA1, VIA2, VIA3, VIA4, Row, box, fingers,
-                         hline, new_layout, ntap, pin, place, poly_contact, ptap, top_via,
-                         track_positions, via, via_stack, vline, write)
+                         hline, main, ntap, pin, place, poly_contact, ptap, top_via,
+                         track_positions, via, via_stack, vline)
 
 # UNIT ROWS
 # Every current unit is one nmosHV of 4/2 um with its drain on the left strip and
@@ -471,13 +471,5 @@ CELLS = {"hinlog_sink": draw_hinlog_sink, "hinlog_cal": draw_hinlog_cal,
          "hinlog_bias": draw_hinlog_bias, "hinlog_nov": draw_hinlog_nov}
 
 
-def main(arguments):
-    folder = arguments[0] if arguments else "build/layout"
-    for name in arguments[1:] or CELLS:
-        layout = new_layout()
-        print(write(CELLS[name](layout), folder))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main(sys.argv[1:], CELLS))

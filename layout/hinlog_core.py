@@ -696,11 +696,11 @@ def draw_hinlog_pix2(layout):
 CELLS = {"hinlog_ota": draw_hinlog_ota, "hinlog_sc": draw_hinlog_sc, "hinlog_pix2": draw_hinlog_pix2}
 
 
-def main(arguments):
+def main(arguments, cells=CELLS):
     folder = arguments[0] if arguments else "build/layout"
-    for name in arguments[1:] or CELLS:
+    for name in arguments[1:] or cells:
         layout = new_layout()
-        print(write(CELLS[name](layout), folder))
+        print(write(cells[name](layout), folder))
     return 0
 
 
