@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORE := hinlog_ota hinlog_sc hinlog_pix2
-COLUMN := hinlog_sink hinlog_cal hinlog_bias hinlog_nov
+COLUMN := hinlog_sink hinlog_cal hinlog_bias hinlog_nov hinlog_ls
 
 .PHONY: all deps test check signoff frame crossings records datasheet-plots layout layout-plots clean
 

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from hinlog_core import (GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICK_OXIDE,
+from hinlog_core import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICK_OXIDE,
                          TOPMETAL1, TOPMETAL1_WIDTH, VIA1, VIA2, VIA3, VIA4, Row, box, fingers,
                          hline, main, ntap, pin, place, poly_contact, ptap, top_via,
                          track_positions, via, via_stack, vline)
@@ -467,8 +467,207 @@ def draw_hinlog_nov(layout):
     return top
 
 
+# LEVEL SHIFTER
+# CELL FRAME
+# The set half is drawn left of the middle and the reset half is its mirror
+# image, so a row of shifters abuts at LS_PITCH with rails, wells and thick
+# oxide running on through every cell.
+LS_PITCH = 6.8                 # cell width, and the pitch of the row of 67
+LS_MIDDLE = LS_PITCH / 2
+LS_BOTTOM = -0.5
+LS_RAIL = 1.0                  # Metal1 rails, as tall as a 1 um tap
+LS_BAR = 0.3                   # Metal1 gate bars
+LS_LINE = 0.3                  # Metal2 lines
+
+# ROWS (bottom of Activ, or centre of a rail or bar)
+LS_GND_LOW_Y = 0.0
+LS_INVERTER_N_Y = 1.5          # input inverter nmos
+LS_INPUT_Y = 2.7               # in and inb bars
+LS_INVERTER_P_Y = 3.4          # input inverter pmos in the vddl well
+LS_VDDL_Y = 4.87
+LS_PULL_GATE_Y = 5.6           # gate bars of the pull-downs
+LS_PULL_Y = 6.3
+LS_PULL_HEIGHT = 5.5           # 11 um in two fingers
+LS_GND_HIGH_Y = LS_PULL_Y + LS_PULL_HEIGHT + 0.9
+LS_OUT_N_Y = LS_GND_HIGH_Y + 1.0
+LS_OUT_GATE_Y = LS_OUT_N_Y + 1.8
+LS_OUT_P_Y = LS_OUT_GATE_Y + 0.7
+LS_VDD_Y = LS_OUT_P_Y + 3.0
+LS_LOAD_Y = LS_VDD_Y + 1.0
+LS_CROSS_Y = (LS_LOAD_Y + 0.93, LS_LOAD_Y + 1.63)   # gate bar of the set load, then of the reset load
+LS_TOP = LS_LOAD_Y + 2.2
+
+LS_VDDL_WELL = (3.0, 4.8)
+LS_VDD_WELL = (LS_OUT_GATE_Y, LS_LOAD_Y + 1.0)
+LS_THICK = (4.9, LS_LOAD_Y + 1.0)
+
+# Metal2 lines of the set half; the reset half mirrors them
+LS_IN_X = 0.5                  # in on the set side, inb on the reset side
+LS_INVERTER_X = 2.85           # source strips of the input inverter
+LS_VDDL_TIE_X = 6.0
+LS_LATCH_X = 2.35              # nset
+LS_HV_LEFT = 0.62              # Activ of the hv devices, 0.62 um in from the edge for NW.c1
+
+
+def ls_mirror(side, x):
+    return x if side == "set" else LS_PITCH - x
+
+
+def ls_strip_centres(cell):
+    index = cell.layout().layer(*METAL1)
+    return sorted({round(item.shape().bbox().transformed(item.trans()).center().x / 1000, 3)
+                   for item in cell.begin_shapes_rec(index)})
+
+
+def ls_placed(top, name, params, x, y):
+    """A PCell with its Activ from (x, y): strip centres, gate centres and Activ box."""
+    strips, gates, active = fingers(top, name, params, x, y)
+    return sorted(set(round(strip, 3) for strip in strips)), [(g[0] + g[2]) / 2 for g in gates], active
+
+
+def ls_aligned(top, name, width, length, count, strip, x, y):
+    """A PCell whose strip number strip, counted from the left, is centred on x."""
+    params = {"w": f"{width}u", "l": f"{length}u", "ng": str(count)}
+    offset = ls_strip_centres(top.layout().create_cell(name, "SG13_dev", params))[strip]
+    return ls_placed(top, name, params, x - offset, y)
+
+
+def ls_hv_device(top, side, name, width, length, count, y):
+    """An hv PCell LS_HV_LEFT in from its side's edge of the cell."""
+    layout = top.layout()
+    params = {"w": f"{width}u", "l": f"{length}u", "ng": str(count)}
+    span = layout.create_cell(name, "SG13_dev", params).bbox_per_layer(layout.layer(*ACTIV)).width() / 1000
+    x = LS_HV_LEFT if side == "set" else LS_PITCH - LS_HV_LEFT - span
+    return ls_placed(top, name, params, x, y)
+
+
+def ls_gate_contact(top, x, gate_end, y, width=0.32):
+    """Poly from a gate end to a contact centred on (x, y)."""
+    box(top, GATPOLY, x - width / 2, gate_end, x + width / 2, y)
+    poly_contact(top, x, y)
+
+
+def draw_hinlog_ls(layout):
+    top = layout.create_cell("hinlog_ls")
+    half = LS_RAIL / 2
+
+    # RAILS AND TAPS
+    for y in (LS_GND_LOW_Y, LS_GND_HIGH_Y):
+        hline(top, METAL1, 0, LS_PITCH, y, LS_RAIL)
+        ptap(top, LS_MIDDLE, y)
+        via(top, VIA1, LS_MIDDLE, y)
+    vline(top, METAL2, LS_MIDDLE, LS_GND_LOW_Y, LS_GND_HIGH_Y, LS_LINE)
+    hline(top, METAL1, 0, LS_PITCH, LS_VDDL_Y, 0.4)
+    hline(top, METAL1, 0, LS_PITCH, LS_VDD_Y, LS_RAIL)
+    ntap(top, LS_MIDDLE, LS_VDD_Y)
+
+    # INPUT INVERTER
+    n_strips, n_gates, _ = ls_aligned(top, "nmos", 0.5, 0.13, 1, 0, LS_INVERTER_X, LS_INVERTER_N_Y)
+    p_strips, _, _ = ls_aligned(top, "pmos", 1, 0.13, 1, 0, LS_INVERTER_X, LS_INVERTER_P_Y)
+    box(top, METAL1, n_strips[0] - 0.08, LS_GND_LOW_Y + half, n_strips[0] + 0.08, LS_INVERTER_N_Y)
+    box(top, METAL1, p_strips[0] - 0.08, LS_INVERTER_P_Y + 1.0, p_strips[0] + 0.08, LS_VDDL_Y)
+
+    # in reaches the inverter's gate through a poly jog
+    n_top = LS_INVERTER_N_Y + 0.5
+    jog_x = n_gates[0] - 0.5
+    box(top, GATPOLY, n_gates[0] - 0.065, n_top, n_gates[0] + 0.065, LS_INVERTER_P_Y)
+    box(top, GATPOLY, jog_x, LS_INPUT_Y - 0.1, n_gates[0] + 0.065, LS_INPUT_Y + 0.1)
+    poly_contact(top, jog_x, LS_INPUT_Y)
+    hline(top, METAL1, LS_IN_X - 0.195, jog_x + 0.16, LS_INPUT_Y, LS_BAR)
+
+    # inb from the inverter's drains across to the reset side
+    inb_x = ls_mirror("reset", LS_IN_X)
+    box(top, METAL1, n_strips[1] - 0.08, n_top, n_strips[1] + 0.08, LS_INVERTER_P_Y)
+    hline(top, METAL1, n_strips[1] - 0.08, inb_x + 0.195, LS_INPUT_Y, LS_BAR)
+
+    # vddl well and its tie
+    box(top, NWELL, 0, LS_VDDL_WELL[0], LS_PITCH, LS_VDDL_WELL[1])
+    ntap(top, LS_VDDL_TIE_X, LS_INVERTER_P_Y + 0.5)
+    box(top, METAL1, LS_VDDL_TIE_X - 0.42, LS_INVERTER_P_Y + 0.5, LS_VDDL_TIE_X + 0.42, LS_VDDL_Y)
+
+    load_gate = {}
+    for side in ("set", "reset"):
+        line_x = ls_mirror(side, LS_IN_X)
+        latch_x = ls_mirror(side, LS_LATCH_X)
+
+        # PULL-DOWN
+        strips, gates, _ = ls_hv_device(top, side, "nmosHV", 11, 0.6, 2, LS_PULL_Y)
+        for x in gates:
+            ls_gate_contact(top, x, LS_PULL_Y + 0.01, LS_PULL_GATE_Y)
+        ends = gates + [line_x]
+        hline(top, METAL1, min(ends) - 0.195, max(ends) + 0.195, LS_PULL_GATE_Y, LS_BAR)
+        via(top, VIA1, line_x, LS_PULL_GATE_Y)
+        start_y = LS_BOTTOM if side == "set" else LS_INPUT_Y
+        vline(top, METAL2, line_x, start_y, LS_PULL_GATE_Y, LS_LINE)
+        via(top, VIA1, line_x, LS_INPUT_Y)
+
+        # sources to the gnd line in the middle, the drain across to the latch line
+        bar_y = LS_PULL_Y + 0.5
+        for x in (strips[0], strips[2]):
+            via(top, VIA1, x, bar_y)
+        hline(top, METAL2, min(strips[0], LS_MIDDLE), max(strips[2], LS_MIDDLE), bar_y, 0.39)
+        jog_y = LS_PULL_Y + 3.5
+        via(top, VIA1, strips[1], jog_y)
+        hline(top, METAL2, min(strips[1], latch_x), max(strips[1], latch_x), jog_y, 0.39)
+
+        # OUTPUT INVERTER
+        # The nmos and pmos gates share their poly across the well edge.
+        n_strips_out, n_gates_out, _ = ls_hv_device(top, side, "nmosHV", 1, 0.6, 1, LS_OUT_N_Y)
+        p_strips_out, _, _ = ls_hv_device(top, side, "pmosHV", 2, 0.6, 1, LS_OUT_P_Y)
+        for x in n_gates_out:
+            box(top, GATPOLY, x - 0.3, LS_OUT_N_Y + 1.0, x + 0.3, LS_OUT_P_Y)
+            poly_contact(top, x, LS_OUT_GATE_Y)
+        ends = n_gates_out + [latch_x]
+        hline(top, METAL1, min(ends) - 0.195, max(ends) + 0.195, LS_OUT_GATE_Y, LS_BAR)
+        via(top, VIA1, latch_x, LS_OUT_GATE_Y)
+        source, output_x = (0, 1) if side == "set" else (1, 0)
+        box(top, METAL1, n_strips_out[source] - 0.08, LS_GND_HIGH_Y + half, n_strips_out[source] + 0.08,
+            LS_OUT_N_Y)
+        box(top, METAL1, p_strips_out[source] - 0.08, LS_OUT_P_Y + 2.0, p_strips_out[source] + 0.08,
+            LS_VDD_Y - half)
+        output_x = n_strips_out[output_x]
+        via(top, VIA1, output_x, LS_OUT_N_Y + 0.5)
+        via(top, VIA1, output_x, LS_OUT_P_Y + 1.0)
+        vline(top, METAL2, output_x, LS_OUT_N_Y + 0.5, LS_TOP, LS_LINE)
+
+        # CROSS-COUPLED LOAD
+        inner = -1 if side == "set" else 0
+        load_strips, load_gates, _ = ls_aligned(top, "pmosHV", 0.3, 1, 1, inner, latch_x, LS_LOAD_Y)
+        source_x = load_strips[-1 - inner]
+        box(top, METAL1, source_x - 0.08, LS_VDD_Y + half, source_x + 0.08, LS_LOAD_Y)
+        via(top, VIA1, latch_x, LS_LOAD_Y + 0.15)
+        ls_gate_contact(top, load_gates[0], LS_LOAD_Y + 0.29, LS_CROSS_Y[0])
+        load_gate[side] = load_gates[0]
+
+        # latch line from the pull-down's drain to the load
+        top_y = LS_CROSS_Y[1] if side == "set" else LS_CROSS_Y[0]
+        vline(top, METAL2, latch_x, jog_y, top_y, LS_LINE)
+        via(top, VIA1, latch_x, top_y)
+
+        pin(top, METAL2, "out" if side == "set" else "outb", output_x - LS_LINE / 2, LS_TOP - 0.6,
+            output_x + LS_LINE / 2, LS_TOP)
+
+    # cross-coupling: the set load's gate to nreset, the reset load's gate up to nset
+    set_gate, reset_gate = load_gate["set"], load_gate["reset"]
+    hline(top, METAL1, set_gate - 0.16, ls_mirror("reset", LS_LATCH_X) + 0.195, LS_CROSS_Y[0], LS_BAR)
+    box(top, METAL1, reset_gate - 0.16, LS_CROSS_Y[0] - 0.16, reset_gate + 0.16, LS_CROSS_Y[1] + 0.15)
+    hline(top, METAL1, LS_LATCH_X - 0.195, reset_gate + 0.16, LS_CROSS_Y[1], LS_BAR)
+
+    # WELLS AND THICK OXIDE
+    box(top, NWELL, 0, LS_VDD_WELL[0], LS_PITCH, LS_VDD_WELL[1])
+    box(top, THICK_OXIDE, 0, LS_THICK[0], LS_PITCH, LS_THICK[1])
+
+    # PORTS
+    pin(top, METAL1, "gnd", 0, LS_GND_LOW_Y - half, LS_PITCH, LS_GND_LOW_Y + half)
+    pin(top, METAL1, "vddl", 0, LS_VDDL_Y - 0.2, LS_PITCH, LS_VDDL_Y + 0.2)
+    pin(top, METAL1, "vdd", 0, LS_VDD_Y - half, LS_PITCH, LS_VDD_Y + half)
+    pin(top, METAL2, "in", LS_IN_X - LS_LINE / 2, LS_BOTTOM, LS_IN_X + LS_LINE / 2, LS_BOTTOM + 0.6)
+
+    return top
+
+
 CELLS = {"hinlog_sink": draw_hinlog_sink, "hinlog_cal": draw_hinlog_cal,
-         "hinlog_bias": draw_hinlog_bias, "hinlog_nov": draw_hinlog_nov}
+         "hinlog_bias": draw_hinlog_bias, "hinlog_nov": draw_hinlog_nov, "hinlog_ls": draw_hinlog_ls}
 
 
 if __name__ == "__main__":

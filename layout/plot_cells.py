@@ -10,7 +10,7 @@ import klayout.lay as lay
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 PROPERTIES = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 CELLS = ("hinlog_ota", "hinlog_sc", "hinlog_pix2", "hinlog_sink", "hinlog_cal", "hinlog_bias",
-         "hinlog_nov")
+         "hinlog_nov", "hinlog_ls")
 
 
 def plot(gds, png, width=520, height=520, texts=True):
