@@ -1,3 +1,9 @@
+* TRIM INPUTS
+* A deck sets trim (signed steps, -32 to 31) and trim_load (0 or 1) by .param after including
+* this file, whose defaults load nothing and so keep the signed-off gain. A load, like the
+* reset, reaches the active code only at row 0 of the next frame.
+.param trim=0 trim_load=0
+
 .subckt hinlog_drive vdd vddl vbuf gnd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19
 + sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
@@ -22,15 +28,32 @@ areset clkb rst_n reset_release
 .model reset_release d_fdiv div_factor=1000000 high_cycles=999996 i_count=999997
 + rise_delay=1e-12 fall_delay=1e-12
 
+* TRIM SOURCES
+.param trim_bits={trim + 64*(trim < 0)}
+vtrim_load trim_load_level gnd {trim_load}
+vtrim5 trim5_level gnd {floor(trim_bits/32) - 2*floor(trim_bits/64)}
+vtrim4 trim4_level gnd {floor(trim_bits/16) - 2*floor(trim_bits/32)}
+vtrim3 trim3_level gnd {floor(trim_bits/8) - 2*floor(trim_bits/16)}
+vtrim2 trim2_level gnd {floor(trim_bits/4) - 2*floor(trim_bits/8)}
+vtrim1 trim1_level gnd {floor(trim_bits/2) - 2*floor(trim_bits/4)}
+vtrim0 trim0_level gnd {trim_bits - 2*floor(trim_bits/2)}
+atrim [trim_load_level trim5_level trim4_level trim3_level trim2_level trim1_level trim0_level]
++ [trim_load_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic] trim_bridge
+.model trim_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
+
 * SEQUENCER IN VERILATOR
 * The sequencer runs as a Verilator model through d_cosim. The Icarus shim reports a time
 * reversal, an error that voids the run, whenever ngspice rejects an analog step that ended on a
 * clock edge, which happens at cycles 6 and 7 while the amplifier settles. The Verilator shim
-* evaluates on input changes only and has no such failure. vlnggen puts the single-bit outputs
-* first and every vector most significant bit first. The output delay is 10 ns rather than the
-* default 1 ns because d_cosim shortens the delay by however far the analog step has run past
-* the clock edge, and with 1 ns that left a sub-femtosecond step at the first select edge.
-asequencer [clk rst_n] [az_logic amp_logic calen_logic valid_logic sel31_logic sel30_logic
+* evaluates on input changes only and has no such failure. vlnggen lists the ports of up to eight
+* bits first and the 32-bit ones after them, each group in declaration order and every vector
+* most significant bit first. The output delay is 10 ns rather than the default 1 ns because
+* d_cosim shortens the delay by however far the analog step has run past the clock edge, and
+* with 1 ns that left a sub-femtosecond step at the first select edge. trim_code0 to trim_code5
+* are left open until the trim switches are drawn.
+asequencer [clk rst_n trim_load_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic
++ trim0_logic] [az_logic amp_logic calen_logic valid_logic trim_code5 trim_code4 trim_code3
++ trim_code2 trim_code1 trim_code0 sel31_logic sel30_logic
 + sel29_logic sel28_logic sel27_logic sel26_logic sel25_logic sel24_logic sel23_logic sel22_logic
 + sel21_logic sel20_logic sel19_logic sel18_logic sel17_logic sel16_logic sel15_logic sel14_logic
 + sel13_logic sel12_logic sel11_logic sel10_logic sel9_logic sel8_logic sel7_logic sel6_logic

@@ -27,3 +27,10 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 set_input_delay {*}$outside 0.0 [get_ports rst_n]
 set_max_delay -ignore_clock_latency 10.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# TRIM STROBE AND BUS
+# trim_load comes from another clock domain and meets only the first flip-flop of its
+# synchroniser. trim is held while trim_load is high and is sampled two clocks after the
+# strobe has entered that synchroniser, so its path into the staging register is not timed.
+set_false_path -from [get_ports trim_load]
+set_false_path -from [get_ports {trim[*]}]

@@ -7,6 +7,8 @@ GATE_BENCH ?= tests/seq/hinlog_seq_tb.sv
 GATE_SCOPE ?=
 GATE_RUN := $(FLOW_BUILD)/gate/$(basename $(notdir $(GATE_BENCH)))_$(basename $(notdir $(GATE_NETLIST)))
 
+TRIM_FIGURES := trim_reset_errors trim_capture_errors trim_midframe_errors trim_skew_errors trim_clamp_errors
+
 GATE_MODEL_RUN := $(FLOW_BUILD)/gate/hinlog_seq_model_tb_$(basename $(notdir $(GATE_NETLIST)))
 
 .PHONY: flow gate-figures gate-model-figures
@@ -28,7 +30,8 @@ gate-figures: $(GATE_RUN).vvp
 	vvp -n $< +figures_only +vcd=$(GATE_RUN).vcd > $(GATE_RUN).log
 	grep -q '^schedule_errors = [0-9]' $(GATE_RUN).log
 	grep -q '^unknown_outputs = [0-9]' $(GATE_RUN).log
-	sed -n 's/^\(schedule_errors\|unknown_outputs\) = /gate_&/p' $(GATE_RUN).log
+	for name in $(TRIM_FIGURES); do grep -q "^$$name = [0-9]" $(GATE_RUN).log || exit 1; done
+	sed -n 's/^\(schedule_errors\|unknown_outputs\|trim_[a-z]*_errors\) = /gate_&/p' $(GATE_RUN).log
 
 # the self-checking bench around the column model, on the same netlist
 $(GATE_MODEL_RUN).vvp: $(FLOW_BUILD)/gate/sg13g2_stdcell.v $(GATE_NETLIST) model/hinlog_col.sv tests/seq/hinlog_seq_model_tb.sv

@@ -48,6 +48,8 @@ done
 # CHECK AND PRINT
 status=0
 for name in route_violations gate_schedule_errors gate_unknown_outputs gate_errors \
+            gate_trim_reset_errors gate_trim_capture_errors gate_trim_midframe_errors \
+            gate_trim_skew_errors gate_trim_clamp_errors \
             setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns \
             power_uw area_um2 cells; do
     if ! grep -qE "^$name = -?[0-9]+(\.[0-9]+)?$" "$figures"; then

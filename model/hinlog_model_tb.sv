@@ -9,6 +9,9 @@ module hinlog_model_tb;
     logic        rst_n = 1'b0;
     logic [31:0] sel, cal;
     logic        az, amp, calen, valid;
+    logic        trim_load = 1'b0;
+    logic [5:0]  trim = 6'd0;
+    logic [5:0]  trim_code;
     real         col, out;
 
     hinlog_seq sequencer (.*);
