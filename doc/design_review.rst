@@ -157,9 +157,10 @@ case now.
        because no hv device shorter than 0.6 um was left.
      - serious
      - Open. A cascoded shifter (thin-oxide pull-downs under hv cascodes
-       gated by vddl) meets both new rows, but the whole column stopped on
-       the solver with it, so the column keeps the signed-off shifter. The
-       attempts and a resized shifter that meets the rows on its own bench
+       gated by vddl) and a resized one meet both new rows on their own
+       bench, but with either the whole column stopped on the solver at the
+       calibration edge of a row, so the column keeps the signed-off
+       shifter, now drawn (``signoff/hinlog_ls.toml``). The six attempts
        are in ``doc/notes/level_shifter.md``.
      - project rows ``ls_stress_over_vdd`` (largest gate voltage of any hv
        device less vdd, 0.1 V) and ``ls_junction_forward`` (0.2 V) at every

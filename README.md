@@ -16,14 +16,17 @@ photocurrent falls, from 10 nA down to 10 pA.
 
 At the end of auto-zero a break-before-make stage at 3.3 V (`hinlog_nov`) opens the auto-zero
 switches at once and closes the amplify switch 20 to 48 ns later over the rated range, so the
-amplifier is never left open loop for a whole clock. Seven of the eight leaf cells are drawn,
-the core (OTA, switched-capacitor network, pixel pair) by `layout/hinlog_core.py` and the sink,
-calibration source, bias and break-before-make stage by `layout/hinlog_column.py`, and every
-bench simulates their extracted netlists. The level shifter is still simulated from its
-schematic, and the column wire between cells is an estimate. A
+amplifier is never left open loop for a whole clock. All eight leaf cells are drawn, the core
+(OTA, switched-capacitor network, pixel pair) by `layout/hinlog_core.py` and the sink,
+calibration source, bias, break-before-make stage and level shifter by
+`layout/hinlog_column.py`, and every bench simulates their extracted netlists. Only the column
+wire between cells is an estimate. A
 real-number model of the column (`model/hinlog_col.sv`), fitted at each corner from block runs,
 carries the sequencer's self-checking testbench and the records too long for CI, and the
-sequencer goes through the kit's stock OpenROAD flow.
+sequencer goes through the kit's stock OpenROAD flow. The sequencer already holds the code of a slope
+trim against temperature (inputs trim and trim_load, see the datasheet's section "Trim code");
+the capacitor units that the code will switch are not built yet, so the column runs at the
+signed-off gain, and the unbuilt parts stand in `signoff/pending`.
 
 ```
  pd0..pd31 (bench photodiodes)
@@ -119,15 +122,17 @@ The project's own rows, from the same runs:
 | model_ical | 90 to 110 |  | 102 (fast_hot) | nA | calibration current as the model bench fits it |
 | seq_schedule | 0 |  | 0 |  | sequencer outputs against the line schedule |
 | gate_schedule, gate_reset, gate_bench | 0 | | 0, 0, 0 | | both testbenches on the routed netlist |
+| trim_reset, trim_capture, trim_midframe, trim_skew, trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the slope-trim code in the sequencer's testbench |
+| gate_trim_reset, gate_trim_capture, gate_trim_midframe, gate_trim_skew, gate_trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the same on the routed netlist |
 
 The schematic devices carry the kit model's estimated overlap and fringe capacitance, which
 the extraction replaces, so the kick and the held-output offset read larger on the schematic.
 
 Review M1 is open. The signed-off level shifter lets a latch node dip to -0.44 V at every
 falling input edge, so `ls_stress_over_vdd` and `ls_junction_forward` read 0.53 V and 0.44 V.
-A cascoded shifter meets both rows on its own bench but stopped the whole-column simulations on
-the solver, and a resized shifter that meets them on its bench is not yet run in the column or
-drawn (`doc/notes/level_shifter.md`).
+A cascoded shifter and a resized one meet both rows on their own bench, but with either the
+whole-column simulations stop on the solver at the calibration edge of a row. Six attempts are
+recorded in `doc/notes/level_shifter.md`, and the column keeps the signed-off shifter, drawn.
 
 The drawn cells, each with its own configuration of kind analog (the kit's DRC deck, an LVS
 match and a row simulated on the extraction at the three corners):
@@ -141,6 +146,7 @@ match and a row simulated on the extraction at the three corners):
 | hinlog_cal | 42.6 x 15.6 | current 100.1 to 102.2 nA | 90 to 110 nA |
 | hinlog_bias | 36.4 x 67.8 | NMOS copy 0.984 to 1.001 uA, PMOS copy 1.001 to 1.008 uA | 0.95 to 1.05 uA each |
 | hinlog_nov | 22.0 x 12.1 | gap 28.8 to 37.5 ns | 10 to 100 ns |
+| hinlog_ls | 6.8 x 22.9 | delay 1.79 to 2.47 ns | at most 20 ns |
 
 ![drawn cells](doc/hinlog_cells.png)
 
@@ -169,7 +175,7 @@ of ae6fe4c):
 |---|---|
 | `make frame` | the main job: one 1 ms frame of 32 rows at tt through the sequencer, and `build/frame_tt.png` |
 | `make check` | every test that CI runs: unit tests, the sequencer's testbenches, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | draws the seven drawn leaf cells into `build/layout/` |
+| `make layout` | draws the eight leaf cells into `build/layout/` |
 | `make flow` | the sequencer through the stock OpenROAD flow, its slacks, power and area, and both testbenches on the routed netlist |
 | `make layout-plots` | the pictures of the drawn cells in `doc/`, each alone and all side by side |
 | `make crossings` | the shortest benches, kick, recover and the whole-column benches at ten crossings, and five mismatch samples of fpn at one skewed crossing, written to `doc/crossings.md` (outside CI) |
@@ -183,7 +189,7 @@ They install the Python packages they use (pytest, matplotlib, klayout). `.ci/ru
 The project needs `signoff`, the sign-off tool on the machine's path. Only its last line SIGNOFF
 PASS means signed off. `signoff/pending` lists each row, cell or planted fault that is not met or
 not built, with its reason, and CI prints that list at the end. It holds the two rows of review
-M1 (`ls_stress_over_vdd` and `ls_junction_forward`) and the undrawn level shifter, so
+M1 (`ls_stress_over_vdd` and `ls_junction_forward`), so
 `signoff/hinlog.toml` ends in SIGNOFF OPEN and is not signed off; every other configuration ends
 in SIGNOFF PASS.
 
@@ -197,6 +203,7 @@ in SIGNOFF PASS.
 | `signoff/hinlog_cal.toml` | analog | the drawn calibration source: DRC, LVS, extraction and its current |
 | `signoff/hinlog_bias.toml` | analog | the drawn bias block: DRC, LVS, extraction and its NMOS and PMOS copies |
 | `signoff/hinlog_nov.toml` | analog | the drawn break-before-make stage: DRC, LVS, extraction and its gap |
+| `signoff/hinlog_ls.toml` | analog | the drawn level shifter: DRC, LVS, extraction and its delay |
 
 `benches/column.toml` holds the leaf cells (with the layout of each drawn one) and the
 benches, so that the crossing runs of `crossings/hinlog_crossings.toml` and the model records of
@@ -210,7 +217,7 @@ benches, so that the crossing runs of `crossings/hinlog_crossings.toml` and the 
 | `rtl/` | the sequencer; `rtl.mk` builds it for Icarus and, through `vlnggen`, for d_cosim |
 | `model/` | the column model `hinlog_col.sv`, its testbench, the block decks of the model bench and `fit.py`, which runs them, fits the parameters and compares the slopes |
 | `flow/` | the sequencer's flow configuration, constraints, `run.sh` and the timing and power script |
-| `layout/` | `hinlog_core.py` and `hinlog_column.py`, which draw seven cells from the kit's PCells, and `plot_cells.py` |
+| `layout/` | `hinlog_core.py` and `hinlog_column.py`, which draw the eight cells from the kit's PCells, and `plot_cells.py` |
 | `benches/` | ngspice decks, bench models (`photodiode.inc`, `sequencer.inc`), `column.toml`, `figures.py`, which computes the fitted, settling and stress figures from what a deck writes, and the plot scripts |
 | `crossings/`, `records/` | the crossing corners and the model's record corners, each with the `run.py` that writes its table in `doc/` |
 | `tests/` | unit tests of `figures.py`, `model/fit.py` and the two `run.py`, the sequencer's testbenches, cases and planted faults |
@@ -223,7 +230,8 @@ benches, so that the crossing runs of `crossings/hinlog_crossings.toml` and the 
   (`doc/notes/cosim_time_reversal.md`). Icarus runs the sequencer's testbenches.
 - Until its first clock edge the sequencer's registers are unset, so the drive ORs the inverted
   rst_n into az. The operating point then starts in the reset state (az high).
-- resp, frame and power use a relative tolerance of 1e-3; the other benches use 1e-4.
+- resp and power use a relative tolerance of 1e-3; the other benches use 1e-4. frame went back to
+  1e-4 when, with the level shifters extracted, it stopped at 1e-3 (`doc/notes/level_shifter.md`).
 - Every bench loads the column with the kit blocks that are there. The 16 pixel pairs stack
   256 um of col and calln and carry it in their extraction (about 2.1 fF on col and 6.2 fF on
   calln a pair, from `signoff extract signoff/hinlog_pix2.toml`). Only the 64 um from the last

@@ -11,8 +11,8 @@ about 47 mV for every decade that the photocurrent falls, from 10 nA down to 10 
 
 All analog devices are sg13_hv transistors, cap_cmim capacitors and rhigh resistors at 3.3 V.
 The logic is a sequencer in sg13g2_stdcell at 1.2 V, and 67 level shifters carry its outputs to
-the 3.3 V switches. Every leaf cell but the level shifter is drawn, and the figures below
-simulate their extracted netlists inside the whole column, with the shifter from its schematic.
+the 3.3 V switches. Every leaf cell is drawn, and the figures below simulate their extracted
+netlists inside the whole column.
 The 64 um of column wire between the last pixel pair and the amplifier is an estimate, 7 fF on
 col and on calln.
 
@@ -82,6 +82,8 @@ out        auto-zero | amplify: signal level less calibration level, held  |
 | clk | input | 1.2 V logic | 2.048 MHz |
 | rst_n | input | 1.2 V logic | asynchronous assertion, released through two flip-flops |
 | valid | output | 1.2 V logic | high from cycle 11 to 63 of a line while out is held, low through the first frame after reset |
+| trim[5:0] | input | 1.2 V logic | slope-trim offset in steps, two's complement, 0 for the signed-off gain |
+| trim_load | input | 1.2 V logic | strobe that stages trim, asynchronous to clk |
 
 ## Operating conditions
 
@@ -177,6 +179,8 @@ The project's own rows, from the same runs:
 | model_ical | 90 to 110 |  | 102 (fast_hot) | nA | calibration current as the model bench fits it |
 | seq_schedule | 0 |  | 0 |  | sequencer outputs against the line schedule |
 | gate_schedule, gate_reset, gate_bench | 0 | | 0, 0, 0 | | both testbenches on the routed netlist |
+| trim_reset, trim_capture, trim_midframe, trim_skew, trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the slope-trim code in the sequencer's testbench |
+| gate_trim_reset, gate_trim_capture, gate_trim_midframe, gate_trim_skew, gate_trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the same on the routed netlist |
 
 The schematic devices carry the kit model's estimated overlap and fringe capacitance, which
 the extraction replaces, so the kick and the held-output offset read larger on the schematic.
@@ -265,8 +269,8 @@ falls, its internal node dips to -0.44 V and a cross-coupled PMOS holds up to 0.
 vdd from gate to drain (4.13 V at fast_hot) for well under a nanosecond, and the dip
 forward-biases a drain junction by up to 0.44 V. This is review M1, and it is open: the rows
 `ls_stress_over_vdd` (0.1 V) and `ls_junction_forward` (0.2 V) are unmet and stand in
-`signoff/pending`. A cascoded shifter meets both but did not let the whole column run through
-in simulation (`doc/notes/level_shifter.md`).
+`signoff/pending`. A cascoded shifter and a resized one meet both on their own bench but did not
+let the whole column run through in simulation (`doc/notes/level_shifter.md`).
 
 ## Power-up and reset
 
@@ -286,14 +290,41 @@ loaded at a time and a 5% derate on every cell and net delay.
 | figure | value |
 |---|---|
 | detailed-route violations | 0 |
-| worst setup slack, slow / fast | 9.10 / 9.62 ns (the 10 ns bound on rst_n; clocked paths have about 390 ns) |
-| worst hold slack, slow / fast | 0.341 / 0.113 ns |
-| cells, flip-flops | 398, 82 |
-| standard-cell area | 7040 um2 |
-| power at typical | 12.5 uW |
+| worst setup slack, slow / fast | 9.09 / 9.62 ns (the 10 ns bound on rst_n; clocked paths have about 390 ns) |
+| worst hold slack, slow / fast | 0.342 / 0.110 ns |
+| cells, flip-flops | 516, 97 |
+| standard-cell area | 8455 um2 |
+| power at typical | 14.5 uW, averaged over the testbench |
 
-Its own testbench and the bench around the column model pass on the RTL and on the routed
-netlist.
+These come from `signoff sim signoff/hinlog.toml flow` on commit 50b7d8f, which added the trim
+logic. Its own testbench and the bench around the column
+model pass on the RTL and on the routed netlist.
+
+### Trim code
+
+The sequencer holds the code of the slope trim. The capacitor units that it will switch are not
+in the column yet, so today the code reaches six outputs, trim_code[5:0], that nothing loads,
+and the column runs at the signed-off gain whatever is written.
+
+| register | cleared by reset to | loaded |
+|---|---|---|
+| staged | trim 0 | from trim, clamped to -21 to +13 steps, two to three clocks after trim_load rises |
+| active (trim_code) | trim 0, unit code 21 | from the staged register on the edge that starts row 0 |
+
+- trim_load passes two synchronising flip-flops, and the bus is taken on the edge after the
+  strobe leaves the second one, so a bus that changes bit by bit around the strobe gives the old
+  or the new code and nothing else. The system holds trim_load for at least three clocks and
+  keeps trim stable until one clock after trim_load falls, which covers a first flip-flop that
+  resolves a clock late.
+- The code changes only at the start of a frame, so a frame is read at one gain. The first frame
+  after a reset always runs at trim 0, and a code staged before the start of a frame takes effect
+  at its row 0.
+- The clamp range and the unit code of trim 0 are parameters of `rtl/hinlog_seq.sv` (TRIM_MIN,
+  TRIM_MAX, TRIM_ZERO) and will be fixed by the sizing of the capacitor units.
+- The rows trim_reset, trim_capture, trim_midframe, trim_skew and trim_clamp count the errors of
+  each case in the sequencer's testbench, and the gate_trim rows count them again on the routed
+  netlist. All read 0. The planted fault trim_one_flop (one synchronising flip-flop) gives 44
+  skew errors.
 
 ## Column model
 
@@ -356,14 +387,15 @@ over the five mismatch samples at fs, 3.6 V, 70 C was 50.0 to 52.9 mV (limit 150
 
 ## Drawn cells
 
-Every leaf cell but the level shifter is drawn from the kit's PCells, the core by
-`layout/hinlog_core.py` and the sink, calibration source, bias and break-before-make stage by
+Every leaf cell is drawn from the kit's PCells, the core by `layout/hinlog_core.py` and the
+sink, calibration source, bias, break-before-make stage and level shifter by
 `layout/hinlog_column.py`. The sink unit, the ten series units of the calibration source and the
 bias block's reference and copy units are one 4/2 um device in one orientation, with dummies at
 the row ends; in the bias block the reference and copy strings interleave unit by unit, and the
-rhigh resistors have a dummy on each side. Each cell passes the kit's DRC deck and LVS in its
+rhigh resistors have a dummy on each side. The level shifter is drawn at a pitch of 6.8 um, so
+the row of 67 tiles to 455.6 um. Each cell passes the kit's DRC deck and LVS in its
 configuration of kind analog, and its row is simulated on its extraction, in the CI run of
-29e5f10.
+29e5f10 (the level shifter in `signoff run signoff/hinlog_ls.toml` on commit 8b0754b).
 
 | cell | size (um) | row on the cell, extracted, over the three corners | limit |
 |---|---|---|---|
@@ -374,12 +406,13 @@ configuration of kind analog, and its row is simulated on its extraction, in the
 | hinlog_cal | 42.6 x 15.6 | current 100.1 to 102.2 nA | 90 to 110 nA |
 | hinlog_bias | 36.4 x 67.8 | NMOS copy 0.984 to 1.001 uA, PMOS copy 1.001 to 1.008 uA | 0.95 to 1.05 uA each |
 | hinlog_nov | 22.0 x 12.1 | gap 28.8 to 37.5 ns | 10 to 100 ns |
+| hinlog_ls | 6.8 x 22.9 | delay 1.79 to 2.47 ns | at most 20 ns |
 
 ![hinlog_ota](hinlog_ota.png) ![hinlog_sc](hinlog_sc.png) ![hinlog_pix2](hinlog_pix2.png)
 
 ![hinlog_sink](hinlog_sink.png) ![hinlog_cal](hinlog_cal.png) ![hinlog_bias](hinlog_bias.png)
-![hinlog_nov](hinlog_nov.png)
+![hinlog_nov](hinlog_nov.png) ![hinlog_ls](hinlog_ls.png)
 
-All seven side by side at one scale:
+All eight side by side at one scale:
 
 ![drawn cells](hinlog_cells.png)

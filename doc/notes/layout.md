@@ -2,7 +2,7 @@
 
 The OTA, the switched-capacitor network and the pixel pair are drawn by `layout/hinlog_core.py`
 from the kit's PCells. These are the failures met on the way, each found by the kit's DRC deck
-(run by hand with `run_drc.py`), by `signoff extract`, or by `signoff run` on the cell's own
+(run directly with `run_drc.py`), by `signoff extract`, or by `signoff run` on the cell's own
 configuration.
 
 - pSD.b in the OTA: PMOS units placed 0.6 um apart left their own pSD regions 0.24 um apart,
@@ -45,5 +45,5 @@ Things worth knowing when reading the new extractions:
 - The bias block's extraction holds four nets that signoff ties off through 1e15 ohm (`Rfloat`).
   They are the bodies of the rhigh resistors and their dummies, each carrying a few femtofarads
   of coupling. They carry no current, so the bias copies are the same as on the schematic.
-- The shifter's extraction keeps the schematic's net names (inb, mid_set, nset and so on), so
-  the ls bench's probes of inner nodes read the extraction unchanged.
+- The shifter's extraction keeps the schematic's net names (inb, nset, nreset), so the ls
+  bench's probes of inner nodes read the extraction unchanged.

@@ -13,8 +13,28 @@ in the cell.
 The column runs the shifter with 11/0.6 um hv pull-downs on the latch nodes, as signed off, and
 review M1 is open: `ls_stress_over_vdd` reads 0.53 V at fast_hot (limit 0.1 V) and
 `ls_junction_forward` 0.44 V at tt (limit 0.2 V). Both rows stand in `signoff/pending`. The
-cascoded shifter below meets both, but the whole column did not run through with it, and the
-shifter is not drawn. The attempts are listed at the end of this note.
+cascoded shifter below meets both, but the whole column did not run through with it. The
+attempts are listed at the end of this note.
+
+## Drawn cell
+
+`layout/hinlog_column.py` draws the shifter that the column runs. The set half sits left of the
+middle and the reset half is its mirror image, so rails, wells and thick oxide run on through a
+row. The pitch is 6.8 um, so the row of 67 is 455.6 um long, and the cell is 22.9 um tall
+(155.9 um2). From the bottom: the gnd rail, the input inverter in its vddl well, the vddl rail,
+the two 11/0.6 um pull-downs with their gate bars below them, a second gnd rail, the output
+inverters, the vdd rail and the cross-coupled loads. `signoff run signoff/hinlog_ls.toml` on
+commit 8b0754b passed DRC and LVS (10 devices, 6 ports) and read `ls_delay` at 2.47 ns at
+slow_cold on the extraction, which adds 16.6 fF of wiring.
+
+With the extraction in the whole column, `signoff run signoff/hinlog.toml` on a fresh clone of
+8b0754b met every row but frame and the two of M1. `ls_stress_over_vdd` and `ls_junction_forward`
+read 0.437 V at fast_hot on the extraction (0.53 V and 0.44 V on the schematic). frame at tt
+stopped with "Timestep too small" at 68.15 us, 31.6 ns after the az edge of row 2, where the
+break-before-make stage closes amp's switch. At a relative tolerance of 1e-4 instead of 1e-3 the
+same deck ran through (`signoff sim signoff/hinlog.toml frame --corner tt` in the same clone,
+15.5 minutes on one core) with a fit deviation of 0.94 mV, so the frame deck now keeps 1e-4, as
+fpn does (`doc/notes/fpn_timestep.md`).
 
 ## Undershoot of the latch nodes (review M1)
 
@@ -136,3 +156,29 @@ solver trouble at sharp switch edges is worth a look of its own.
 These figures come from `signoff sim` runs of the ls, resp, frame and fpn benches on copies of
 the tree with each change, on the circuits of commit fbfa47d, and for attempt 5 on those of
 commit c733587.
+
+6. The stops themselves, with the resized shifter of attempt 5 in the whole column. Every stop
+   falls on one event: the sequencer's outputs at cycle 7 of a row, 10 ns after the clock edge,
+   where cal[k] and calen rise (6.60 us is cycle 7 of row 0, and 37.85, 69.10, 100.35, 131.60 and
+   162.85 us are cycle 7 of rows 1 to 5). The analog solver lands a step exactly on that event and
+   then fails the next step at every size down to 3e-19 s. Each change below was run on the deck
+   of a stopped run (resp at tt, which stops after 22 s), and the ones that ran through there were
+   run again over eight mismatch samples:
+
+| change | the stopped deck | eight samples |
+|---|---|---|
+| itl4 = 100 | stops at the same event | |
+| trapezoidal integration, klu or sparse solver, pivrel 1e-2 | stops, at another cycle 7 for some | |
+| no 1 pF on iref | stops at the same event | |
+| dac_bridge edges of 2 ns | stops at another cycle 7 | |
+| ideal resistors for the two rhigh resistors of the bias | runs through | 8 of 8 stop |
+| rshunt 1e16 on every node | runs through | 6 of 8 stop |
+| 2 kohm between each bridge and its kit buffer | | 7 of 8 stop |
+
+   So the stop is tied to the calibration event and to the shifter's edge, but not to the bias
+   node that ngspice names, to the bridges' step or to the matrix solver, and we have not found
+   its cause. These runs are plain ngspice runs of decks that `signoff sim` wrote on commit
+   c733587 with the attempt-5 shifter, each with one change.
+
+The column keeps the signed-off shifter, drawn as above, and both rows of M1 stay unmet with the
+figures in the status above.
