@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, and the findings were folded
 into it. A second reading of the plan added two more cases (S1, S2). The first
 whole column was reviewed in turn (L1 to L5), and so was the signed-off column
-with its core drawn (M1 to M5). Each row names the test or run that covers the
+with its core drawn (M1 to M5), and the plan of the slope trim (T1 to T5).
+Each row names the test or run that covers the
 case now.
 
 .. list-table::
@@ -200,6 +201,48 @@ case now.
        there, and the deck's opening lines say so.
      - the whole-column benches ``settle``, ``resp`` and ``frame``, which
        drive the column from the drawn pixels, sink and wire
+   * - T1
+     - A 2% trim step and a 5 C table from the typical model miss
+       47 +- 1 mV/dec.
+     - serious
+     - Not built yet. The sequencer carries a six-bit unit code; the
+       capacitor units, their step and the table stand in
+       ``signoff/pending`` (``trim_slope``, ``trim_table``).
+     - nothing yet; ``trim_slope`` stands in ``signoff/pending``
+   * - T2
+     - The capacitor sizing was wrong (the unit under MIM.f, Cf too small
+       for the step).
+     - serious
+     - Not built yet; ``hinlog_sc_trim`` and ``trim_sc_gain`` stand in
+       ``signoff/pending``.
+     - nothing yet
+   * - T3
+     - The reset code lasted zero frames, and an undriven trim input is X.
+     - serious
+     - trim is a signed offset, 0 for the signed-off gain, clamped. Reset
+       clears the staged and the active code to trim 0, and a code takes
+       effect only at row 0 of a later frame, so the first frame after a
+       reset runs at trim 0. Every bench drives trim (0 by default).
+     - project rows ``trim_reset`` and ``trim_clamp`` in the sequencer's
+       testbench and ``gate_trim_reset``, ``gate_trim_clamp`` on the routed
+       netlist
+   * - T4
+     - Capturing an asynchronous bus at frame start can tear the code.
+     - serious
+     - trim_load passes two synchronising flip-flops, trim is staged on the
+       edge after the strobe leaves them and copied to the active code at
+       row 0, and the flow treats the strobe and the bus as false paths.
+     - project rows ``trim_skew``, ``trim_capture``, ``trim_midframe`` and
+       their ``gate_trim`` twins; planted fault ``trim_one_flop`` (one
+       flip-flop, 44 skew errors)
+   * - T5
+     - The verification did not aim well (a fault on the whole-column
+       resp bench, noise through v(col, inm)).
+     - moderate
+     - Not built yet; the short sc-gain bench, the fault on the largest
+       unit and the noise referred through Cf stand in ``signoff/pending``
+       (``trim_sc_gain``, ``trim_unit_swap``, ``trim_noise``).
+     - nothing yet
 
 Line schedule after L1
 ----------------------
