@@ -161,7 +161,7 @@ case now.
        gated by vddl) and a resized one meet both new rows on their own
        bench, but with either the whole column stopped on the solver at the
        calibration edge of a row, so the column keeps the signed-off
-       shifter, now drawn (``signoff/hinlog_ls.toml``). The six attempts
+       shifter, now drawn (``signoff/hinlog_ls.toml``). The seven attempts
        are in ``doc/notes/level_shifter.md``.
      - project rows ``ls_stress_over_vdd`` (largest gate voltage of any hv
        device less vdd, 0.1 V) and ``ls_junction_forward`` (0.2 V) at every

@@ -105,13 +105,15 @@ fast_hot (ff, 3.6 V, 70 C, passives bcs). Each figure is the worst over the corn
 fixed-seed mismatch samples at slow_cold, that is, the one nearest its limit, with where it
 occurred and its margin to that limit.
 
-- Extracted: `bash .ci/run` on commit 29e5f10 in a fresh clone with an empty HOME, on an 8-core
-  machine (2026-12-23). Every cell but the level shifter is simulated from its capacitance-only
-  extraction, the shifter from its schematic, and the column wire outside the drawn cells is a
-  7 fF estimate on col and on calln. `signoff/hinlog.toml` ends in SIGNOFF OPEN with the two
-  rows of review M1 pending, and the seven configurations of the drawn cells in SIGNOFF PASS.
+- Extracted: `bash .ci/run` on commit c46cefe in a fresh clone with an empty HOME, on an 8-core
+  machine (2026-12-23). Every leaf cell, the level shifter included, is simulated from its
+  capacitance-only extraction, and the column wire outside the drawn cells is a 7 fF estimate on
+  col and on calln. `signoff/hinlog.toml` ends in SIGNOFF OPEN, because the two rows of review
+  M1 are unmet and the unbuilt parts of the slope trim stand in `signoff/pending`; the eight
+  configurations of the drawn cells end in SIGNOFF PASS.
 - Schematic: `signoff sim signoff/hinlog.toml` with every transistor bench and `--schematic` on
-  commit 29e5f10.
+  commit 29e5f10, whose transistor circuits are the same (frame then ran at a relative tolerance
+  of 1e-3).
 - Kit: IHP SG13G2 open PDK 0.3.0 as installed under `$PDK_ROOT`, ngspice 45, signoff 1.6c.
 - Plots: `make datasheet-plots` (`benches/plot_datasheet.py`) from the folder of the CI run of
   ae6fe4c and from `make records`; the records come from the model with parameters fitted on
@@ -123,13 +125,13 @@ occurred and its margin to that limit.
 | linearity | at most 12 | 0.62 (tt) | 0.711 (tt) | 11.3 | mV |
 | span | 105 to 195 | 169 (fast_hot) | 132 (slow_cold) | 26.6 | mV |
 | frame, 32 rows at tt | at most 12 | 0.772 | 0.941 | 11.1 | mV |
-| fpn_10p, sigma | at most 4 | 0.638 (slow_cold) | 0.538 (slow_cold) | 3.46 | mV |
-| fpn_1n, sigma | at most 4 | 0.535 (slow_cold) | 0.487 (slow_cold) | 3.51 | mV |
-| fpn_10n, sigma | at most 4 | 0.474 (slow_cold) | 0.451 (slow_cold) | 3.55 | mV |
-| fpn_raw, sigma before correction | reported | 13.3 (slow_cold) | 14.2 (slow_cold) |  | mV |
-| col_headroom at 110 nA | at least 400 | 1021 (sample 24) | 1027 (sample 34) | 627 | mV |
-| sink_saturated | at least 0 | 816 (sample 24) | 824 (sample 34) | 824 | mV |
-| settle_col_select | at most 1000 | 95.9 (fast_hot) | 97.2 (fast_hot) | 903 | ns |
+| fpn_10p, sigma | at most 4 | 0.638 (slow_cold) | 0.463 (slow_cold) | 3.54 | mV |
+| fpn_1n, sigma | at most 4 | 0.535 (slow_cold) | 0.399 (slow_cold) | 3.60 | mV |
+| fpn_10n, sigma | at most 4 | 0.474 (slow_cold) | 0.347 (slow_cold) | 3.65 | mV |
+| fpn_raw, sigma before correction | reported | 13.3 (slow_cold) | 12.8 (slow_cold) |  | mV |
+| col_headroom at 110 nA | at least 400 | 1021 (sample 24) | 1023 (sample 38) | 623 | mV |
+| sink_saturated | at least 0 | 816 (sample 24) | 819 (sample 30) | 819 | mV |
+| settle_col_select | at most 1000 | 95.9 (fast_hot) | 97.4 (fast_hot) | 903 | ns |
 | settle_col_cal | at most 1000 | 262 (fast_hot) | 342 (fast_hot) | 658 | ns |
 | settle_out_select | at most 1000 | 126 (fast_hot) | 131 (fast_hot) | 869 | ns |
 | settle_out_cal | at most 1000 | 393 (fast_hot) | 458 (fast_hot) | 542 | ns |
@@ -141,40 +143,32 @@ occurred and its margin to that limit.
 | seq_bench, model and RTL | 0 |  | 0 |  | errors |
 | seq_reset, RTL | 0 |  | 0 |  | outputs |
 | seq_route, routed netlist | 0 |  | 0 |  | violations |
-| seq_setup_slow, 5% derate | at least 0 |  | 9.10 | 9.10 | ns |
-| seq_hold_slow, 5% derate | at least 0 |  | 0.341 | 0.341 | ns |
+| seq_setup_slow, 5% derate | at least 0 |  | 9.09 | 9.09 | ns |
+| seq_hold_slow, 5% derate | at least 0 |  | 0.342 | 0.342 | ns |
 | seq_setup_fast, 5% derate | at least 0 |  | 9.62 | 9.62 | ns |
-| seq_hold_fast, 5% derate | at least 0 |  | 0.113 | 0.113 | ns |
-
-The model row compares the column model with the transistors' reduced column on the same
-seven rows at the same corner, inside one run of the model bench. The sequencer rows come from
-Icarus and from the stock OpenROAD flow, where no transistor corner applies. signoff calls the
-extracted figures "met on the schematic" where the level shifter, which is not drawn, is in the
-bench.
-
-The project's own rows, from the same runs:
+| seq_hold_fast, 5% derate | at least 0 |  | 0.11 | 0.11 | ns |
 
 | row | limit | schematic | extracted | unit | what it bounds |
 |---|---|---|---|---|---|
 | kick_pd | at most 4 | 2.42 (fast_hot) | 1.49 (fast_hot) | mV | select kick on pd |
 | kick_drift_500p | at most 2 | 0.553 (fast_hot) | 0.11 (fast_hot) | mV | column drift after select |
-| kick_drift_300p | at most 2 | 0.409 (fast_hot) | 0.239 (fast_hot) | mV | column drift after select |
-| openloop_corners | at most 150 | 68.2 (fast_hot) | 51.0 (fast_hot) | mV | out during the break before make |
-| openloop_samples | at most 150 | 62.2 (sample 1) | 42.1 (sample 4) | mV | the same over the 40 samples |
+| kick_drift_300p | at most 2 | 0.409 (fast_hot) | 0.238 (fast_hot) | mV | column drift after select |
+| openloop_corners | at most 150 | 68.2 (fast_hot) | 51.6 (fast_hot) | mV | out during the break before make |
+| openloop_samples | at most 150 | 62.2 (sample 1) | 41.7 (sample 12) | mV | the same over the 40 samples |
 | hold_droop | at most 1 | 0.004 (fast_hot) | 0.015 (fast_hot) | mV | held output from cycle 15 to cycle 63 |
-| slope_spread, sigma (stretch) | reported | 0.116 (slow_cold) | 0.103 (slow_cold) | mV/dec | slope over the 40 samples |
-| nov_gap | 10 to 100 | 26.7 (fast_hot) | 25.6 (fast_hot) | ns | break before make |
-| ls_delay | at most 20 | 2.25 (slow_cold) | 2.25 (slow_cold) | ns | level shifter |
+| slope_spread, sigma (stretch) | reported | 0.116 (slow_cold) | 0.0976 (slow_cold) | mV/dec | slope over the 40 samples |
+| nov_gap | 10 to 100 | 26.7 (fast_hot) | 25.9 (fast_hot) | ns | break before make |
+| ls_delay | at most 20 | 2.25 (slow_cold) | 2.47 (slow_cold) | ns | level shifter |
 | ls_swing | at least 99 | 100 (tt) | 100 (tt) | % of vdd | level shifter |
 | ls_gate_stress, fast_hot | at most 1.5 | 0 (fast_hot) | 0 (fast_hot) | V | hv devices under 0.6 um in the shifter (there are none) |
-| ls_stress_over_vdd | at most 0.1 | 0.532 (fast_hot) | 0.533 (fast_hot) | V | largest hv gate voltage of the shifter less vdd (unmet, pending) |
-| ls_junction_forward | at most 0.2 | 0.441 (tt) | 0.44 (tt) | V | largest forward junction voltage of the shifter (unmet, pending) |
+| ls_stress_over_vdd | at most 0.1 | 0.532 (fast_hot) | 0.437 (fast_hot) | V | largest hv gate voltage of the shifter less vdd (unmet, pending) |
+| ls_junction_forward | at most 0.2 | 0.441 (tt) | 0.437 (fast_hot) | V | largest forward junction voltage of the shifter (unmet, pending) |
 | pix_slope_pd | 50 to 72 | 54.3 (slow_cold) | 54.3 (slow_cold) | mV/dec | pixel at DC |
 | pix_load_ic | at most 0.1 | 0.0423 (slow_cold) | 0.0423 (slow_cold) |  | pixel load at 110 nA |
 | sink_current | 0.95 to 1.05 | 0.984 (slow_cold) | 0.984 (slow_cold) | uA | bias copy |
 | cal_current | 90 to 110 | 102 (fast_hot) | 102 (fast_hot) | nA | bias copy |
 | ota_current | 6 to 9 | 8.09 (fast_hot) | 8.09 (fast_hot) | uA | bias copy |
-| cds_error | -15 to 15 | 12.3 (fast_hot) | -2.18 (slow_cold) | mV | held-output offset |
+| cds_error | -15 to 15 | 12.3 (fast_hot) | -2.27 (slow_cold) | mV | held-output offset |
 | stability_amp | at least 60 | 86.3 (fast_hot) | 87.5 (fast_hot) | deg | amplify loop |
 | model_ical | 90 to 110 |  | 102 (fast_hot) | nA | calibration current as the model bench fits it |
 | seq_schedule | 0 |  | 0 |  | sequencer outputs against the line schedule |
@@ -235,7 +229,7 @@ fast_hot, against a stretch limit of 1 mV rms.
 
 After select the column settles into 2 mV within 99 ns and the output within 130 ns; after
 calibration switching within 396 and 506 ns (fast_hot, the slowest). While valid is high the held output moves by at most 0.015 mV from cycle 15 to cycle 63
-(`hold_droop`, resp bench at fast_hot, CI run of 29e5f10, limit 1 mV). A 10 pA pixel is back
+(`hold_droop`, resp bench at fast_hot, CI run of c46cefe, limit 1 mV). A 10 pA pixel is back
 within 2 mV of its level 326 to 442 us after its calibration ends, against 970 us before its
 next sample; the model gives 328 to 446 us (`make records` on commit e8e0ff3).
 
@@ -265,9 +259,10 @@ and its drain on the folding node. Those two figures are read from the operating
 not bounded by a row.
 
 In the shifter, `ls_gate_stress` finds no hv device shorter than 0.6 um. When a shifter's input
-falls, its internal node dips to -0.44 V and a cross-coupled PMOS holds up to 0.53 V more than
+falls, its internal node dips below gnd and a cross-coupled PMOS holds up to 0.53 V more than
 vdd from gate to drain (4.13 V at fast_hot) for well under a nanosecond, and the dip
-forward-biases a drain junction by up to 0.44 V. This is review M1, and it is open: the rows
+forward-biases a drain junction by up to 0.44 V, on the schematic. The drawn shifter reads
+0.44 V for both at fast_hot. This is review M1, and it is open: the rows
 `ls_stress_over_vdd` (0.1 V) and `ls_junction_forward` (0.2 V) are unmet and stand in
 `signoff/pending`. A cascoded shifter and a resized one meet both on their own bench but did not
 let the whole column run through in simulation (`doc/notes/level_shifter.md`).
@@ -395,7 +390,7 @@ the row ends; in the bias block the reference and copy strings interleave unit b
 rhigh resistors have a dummy on each side. The level shifter is drawn at a pitch of 6.8 um, so
 the row of 67 tiles to 455.6 um. Each cell passes the kit's DRC deck and LVS in its
 configuration of kind analog, and its row is simulated on its extraction, in the CI run of
-29e5f10 (the level shifter in `signoff run signoff/hinlog_ls.toml` on commit 8b0754b).
+c46cefe.
 
 | cell | size (um) | row on the cell, extracted, over the three corners | limit |
 |---|---|---|---|

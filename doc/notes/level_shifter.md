@@ -180,5 +180,11 @@ commit c733587.
    its cause. These runs are plain ngspice runs of decks that `signoff sim` wrote on commit
    c733587 with the attempt-5 shifter, each with one change.
 
+7. The cascoded shifter of attempt 1 again (schematic and drawn cell of commit fbfa47d, which
+   passed its own configuration on commit c46cefe), now with resp, power and frame at a relative
+   tolerance of 1e-4 like the other whole-column benches. `signoff run signoff/hinlog.toml` on a
+   clone of c46cefe with these changes stopped in fpn sample 9 at slow_cold at 12.29 us, the
+   same instant as in attempt 1, and the run was ended there.
+
 The column keeps the signed-off shifter, drawn as above, and both rows of M1 stay unmet with the
 figures in the status above.
