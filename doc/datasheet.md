@@ -358,27 +358,27 @@ e8e0ff3, `doc/model_records.md`): the slope from 0 to 70 C, a frame of 32 rows a
 
 Each block's shortest bench, kick, recover and the whole-column benches resp and power also ran
 outside CI at ten crossings of the rated range (`make crossings`, `doc/crossings.md`, generated
-on commit 29e5f10 with every cell but the level shifter extracted), and five mismatch samples
-of the fpn bench ran at fs, 3.6 V, 70 C. Of the 100 runs one stopped: resp at sf, 3.6 V, 0 C,
-with "Timestep too small" on iref at the first calibration edge, so that crossing has no slope,
-span or linearity. The two rows of review M1 are missed at every crossing, as at the corners.
-Every other figure held its row's limit. The extremes were:
+on commit c46cefe with every leaf cell extracted), and five mismatch samples of the fpn bench ran
+at fs, 3.6 V, 70 C. Of the 100 runs two stopped, both resp with "Timestep too small" on iref: at
+ss, 3.0 V, 0 C, passives bcs, at the first calibration edge, and at fs, 3.0 V, 0 C, in row 3, so
+those crossings have no slope, span or linearity. The two rows of review M1 are missed at every
+crossing, as at the corners. Every other figure held its row's limit. The extremes were:
 
 | crossing | slope (mV/dec) | span (mV) | out after cal (ns) | recovery (us) | kick (mV) | gap (ns) | power (uW) | ls delay (ns) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 3.0 V, 0 C, passives bcs | 43.7 | 131 | 371 | 326 | 1.20 | 29.8 | 36.7 | 2.25 |
-| ff, 3.0 V, 70 C, passives wcs | 54.8 | 164 | 501 | 442 | 1.51 | 39.4 | 36.6 | 2.07 |
-| ff, 3.6 V, 0 C, passives bcs | 44.5 | 133 | 373 | 344 | 1.19 | 19.9 | 44.1 | 1.32 |
-| ss, 3.0 V, 70 C, passives wcs | 54.5 | 163 | 504 | 420 | 1.50 | 47.5 | 36.5 | 2.67 |
-| ss, 3.6 V, 70 C | 54.9 | 164 | 487 | 420 | 1.46 | 33.7 | 44.1 | 2.31 |
-| sf, 3.0 V, 0 C | 44.0 | 132 | 388 | 330 | 1.21 | 30.4 | 36.5 | 1.93 |
-| fs, 3.0 V, 0 C | 44.1 | 132 | 388 | 339 | 1.21 | 30.5 | 36.5 | 1.97 |
-| sf, 3.6 V, 0 C | stopped | stopped | 395 | 331 | 1.17 | 24.2 | 44.0 | 1.69 |
-| sf, 3.6 V, 70 C | 55.0 | 164 | 485 | 425 | 1.47 | 31.1 | 44.2 | 2.00 |
-| fs, 3.6 V, 70 C | 55.1 | 165 | 486 | 436 | 1.48 | 30.8 | 44.2 | 2.02 |
+| ss, 3.0 V, 0 C, passives bcs | stopped | stopped | 371 | 326 | 1.20 | 30.0 | 36.7 | 2.47 |
+| ff, 3.0 V, 70 C, passives wcs | 54.8 | 164 | 501 | 442 | 1.51 | 39.7 | 36.6 | 2.28 |
+| ff, 3.6 V, 0 C, passives bcs | 44.5 | 133 | 374 | 344 | 1.19 | 20.1 | 44.2 | 1.45 |
+| ss, 3.0 V, 70 C, passives wcs | 54.5 | 163 | 504 | 420 | 1.50 | 47.8 | 36.5 | 2.95 |
+| ss, 3.6 V, 70 C | 54.9 | 164 | 487 | 420 | 1.47 | 34.0 | 44.2 | 2.55 |
+| sf, 3.0 V, 0 C | 44.0 | 132 | 388 | 330 | 1.21 | 30.6 | 36.5 | 2.11 |
+| fs, 3.0 V, 0 C | stopped | stopped | 388 | 339 | 1.21 | 30.7 | 36.5 | 2.16 |
+| sf, 3.6 V, 0 C | 44.4 | 133 | 395 | 331 | 1.17 | 24.5 | 44.0 | 1.85 |
+| sf, 3.6 V, 70 C | 55.0 | 164 | 485 | 425 | 1.47 | 31.4 | 44.2 | 2.20 |
+| fs, 3.6 V, 70 C | 55.1 | 165 | 486 | 436 | 1.48 | 31.1 | 44.2 | 2.23 |
 
 vddl was 1.32 V at ff, 3.6 V, 0 C and 1.08 V at every other crossing. The open-loop excursion
-over the five mismatch samples at fs, 3.6 V, 70 C was 50.0 to 52.9 mV (limit 150 mV).
+over the five mismatch samples at fs, 3.6 V, 70 C was 51.3 to 52.5 mV (limit 150 mV).
 
 ## Drawn cells
 
