@@ -234,7 +234,7 @@ case now.
        row 0, and the flow treats the strobe and the bus as false paths.
      - project rows ``trim_skew``, ``trim_capture``, ``trim_midframe`` and
        their ``gate_trim`` twins; planted fault ``trim_one_flop`` (one
-       flip-flop, 44 skew errors)
+       flip-flop, 44 skew errors in the CI run of c46cefe)
    * - T5
      - The verification did not aim well (a fault on the whole-column
        resp bench, noise through v(col, inm)).

@@ -318,8 +318,8 @@ and the column runs at the signed-off gain whatever is written.
   TRIM_MAX, TRIM_ZERO) and will be fixed by the sizing of the capacitor units.
 - The rows trim_reset, trim_capture, trim_midframe, trim_skew and trim_clamp count the errors of
   each case in the sequencer's testbench, and the gate_trim rows count them again on the routed
-  netlist. All read 0. The planted fault trim_one_flop (one synchronising flip-flop) gives 44
-  skew errors.
+  netlist. All read 0 in the CI run of c46cefe, whose faults check also gave 44 skew errors for
+  the planted fault trim_one_flop (one synchronising flip-flop, RTL testbench).
 
 ## Column model
 
