@@ -15,7 +15,7 @@ cout out 0 50f   $ row gates and wire, estimate
 coutb outb 0 50f   $ same load on the complement
 
 .control
-save v(in) v(out) v(outb) v(vdd) v(vddl) v(xls.inb) v(xls.nset) v(xls.nreset) i(vdd) i(vddl)
+save v(in) v(out) v(outb) v(vdd) v(vddl) v(xls.inb) v(xls.mid_set) v(xls.mid_reset) v(xls.nset) v(xls.nreset) i(vdd) i(vddl)
 tran 0.1n 5u 0 1n
 let half = v(vdd)[0] / 2
 let half_in = v(vddl)[0] / 2
@@ -52,7 +52,7 @@ echo "iddl_static_pa = $&iddl_static_pa"
 
 * node waves for the gate stress of every device, named as inside hinlog_ls
 set wr_singlescale
-echo "nodes in inb nset nreset out outb vdd vddl" > ls.nodes
-wrdata ls.wave v(in) v(xls.inb) v(xls.nset) v(xls.nreset) v(out) v(outb) v(vdd) v(vddl)
+echo "nodes in inb mid_set mid_reset nset nreset out outb vdd vddl" > ls.nodes
+wrdata ls.wave v(in) v(xls.inb) v(xls.mid_set) v(xls.mid_reset) v(xls.nset) v(xls.nreset) v(out) v(outb) v(vdd) v(vddl)
 .endc
 .end

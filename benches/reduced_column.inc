@@ -9,6 +9,10 @@
 .param vb={vddl}
 .param edge=1n
 
+* SWITCHING TIME POINTS
+.include benches/timepoints.inc
+xtimepoints hinlog_timepoints first={ta} line={16*tclk} tclk={tclk} edge={edge}
+
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

@@ -4,6 +4,12 @@
 * reset, reaches the active code only at row 0 of the next frame.
 .param trim=0 trim_load=0
 
+* SWITCHING TIME POINTS
+* Cycle 0 of line 0 starts on the clock edge at 6.5 clocks (CLOCK AND RESET below), and the
+* sequencer's outputs move 10 ns after each edge (its d_cosim delay).
+.include benches/timepoints.inc
+xtimepoints hinlog_timepoints first={6.5*488.28125n + 10n} line={64*488.28125n}
+
 .subckt hinlog_drive vdd vddl vbuf gnd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19
 + sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31

@@ -157,16 +157,15 @@ case now.
        a drain junction was forward-biased. ``ls_gate_stress`` read 0,
        because no hv device shorter than 0.6 um was left.
      - serious
-     - Open. A cascoded shifter (thin-oxide pull-downs under hv cascodes
-       gated by vddl) and a resized one meet both new rows on their own
-       bench, but with either the whole column stopped on the solver at the
-       calibration edge of a row, so the column keeps the signed-off
-       shifter, now drawn (``signoff/hinlog_ls.toml``). The seven attempts
-       are in ``doc/notes/level_shifter.md``.
+     - Thin-oxide pull-downs under hv cascodes gated by vddl, drawn
+       (``signoff/hinlog_ls.toml``). The column had stopped on the solver
+       around this shifter, which D1 mended. The attempts are in
+       ``doc/notes/level_shifter.md``.
      - project rows ``ls_stress_over_vdd`` (largest gate voltage of any hv
        device less vdd, 0.1 V) and ``ls_junction_forward`` (0.2 V) at every
-       corner, both unmet and in ``signoff/pending``; ``ls_gate_stress``,
-       ``ls_delay`` and ``ls_swing`` kept
+       corner, extracted in ``signoff/hinlog.toml`` and on the schematic in
+       ``signoff/hinlog_schematic.toml``; ``ls_gate_stress``, ``ls_delay``
+       and ``ls_swing`` kept
    * - M2
      - ``hold_droop_mv`` was printed by resp and frame but bounded by no row.
      - moderate

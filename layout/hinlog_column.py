@@ -475,36 +475,35 @@ def draw_hinlog_nov(layout):
 LS_PITCH = 6.8                 # cell width, and the pitch of the row of 67
 LS_MIDDLE = LS_PITCH / 2
 LS_BOTTOM = -0.5
+LS_TOP = 21.5
 LS_RAIL = 1.0                  # Metal1 rails, as tall as a 1 um tap
 LS_BAR = 0.3                   # Metal1 gate bars
 LS_LINE = 0.3                  # Metal2 lines
 
 # ROWS (bottom of Activ, or centre of a rail or bar)
 LS_GND_LOW_Y = 0.0
-LS_INVERTER_N_Y = 1.5          # input inverter nmos
+LS_PULL_Y = 1.0                # thin-oxide pull-downs and input inverter nmos
 LS_INPUT_Y = 2.7               # in and inb bars
 LS_INVERTER_P_Y = 3.4          # input inverter pmos in the vddl well
-LS_VDDL_Y = 4.87
-LS_PULL_GATE_Y = 5.6           # gate bars of the pull-downs
-LS_PULL_Y = 6.3
-LS_PULL_HEIGHT = 5.5           # 11 um in two fingers
-LS_GND_HIGH_Y = LS_PULL_Y + LS_PULL_HEIGHT + 0.9
-LS_OUT_N_Y = LS_GND_HIGH_Y + 1.0
-LS_OUT_GATE_Y = LS_OUT_N_Y + 1.8
-LS_OUT_P_Y = LS_OUT_GATE_Y + 0.7
-LS_VDD_Y = LS_OUT_P_Y + 3.0
-LS_LOAD_Y = LS_VDD_Y + 1.0
-LS_CROSS_Y = (LS_LOAD_Y + 0.93, LS_LOAD_Y + 1.63)   # gate bar of the set load, then of the reset load
-LS_TOP = LS_LOAD_Y + 2.2
+LS_VDDL_Y = 4.87               # vddl rail, which is also the cascode gate bar
+LS_CASCODE_Y = 5.5
+LS_GND_HIGH_Y = 10.4
+LS_OUT_N_Y = 11.4
+LS_OUT_GATE_Y = 13.6
+LS_OUT_P_Y = 14.3
+LS_VDD_Y = 18.3
+LS_LOAD_Y = 19.3
+LS_CROSS_Y = (20.23, 20.93)    # gate bar of the set load, then of the reset load
 
 LS_VDDL_WELL = (3.0, 4.8)
-LS_VDD_WELL = (LS_OUT_GATE_Y, LS_LOAD_Y + 1.0)
-LS_THICK = (4.9, LS_LOAD_Y + 1.0)
+LS_VDD_WELL = (13.6, 20.3)
+LS_THICK = (4.9, 20.3)
 
 # Metal2 lines of the set half; the reset half mirrors them
-LS_IN_X = 0.5                  # in on the set side, inb on the reset side
+LS_IN_X = 0.5
 LS_INVERTER_X = 2.85           # source strips of the input inverter
 LS_VDDL_TIE_X = 6.0
+LS_MID_X = 1.75                # mid_set below the cascode, out above it
 LS_LATCH_X = 2.35              # nset
 LS_HV_LEFT = 0.62              # Activ of the hv devices, 0.62 um in from the edge for NW.c1
 
@@ -561,24 +560,32 @@ def draw_hinlog_ls(layout):
     hline(top, METAL1, 0, LS_PITCH, LS_VDD_Y, LS_RAIL)
     ntap(top, LS_MIDDLE, LS_VDD_Y)
 
-    # INPUT INVERTER
-    n_strips, n_gates, _ = ls_aligned(top, "nmos", 0.5, 0.13, 1, 0, LS_INVERTER_X, LS_INVERTER_N_Y)
+    # THIN-OXIDE INPUT
+    pull_top = LS_PULL_Y + 1.0
+    set_strips, set_gates, _ = ls_aligned(top, "nmos", 1, 0.13, 1, -1, LS_MID_X, LS_PULL_Y)
+    reset_strips, reset_gates, _ = ls_aligned(top, "nmos", 1, 0.13, 1, 0, ls_mirror("reset", LS_MID_X), LS_PULL_Y)
+    n_strips, n_gates, _ = ls_aligned(top, "nmos", 0.5, 0.13, 1, 0, LS_INVERTER_X, pull_top - 0.5)
     p_strips, _, _ = ls_aligned(top, "pmos", 1, 0.13, 1, 0, LS_INVERTER_X, LS_INVERTER_P_Y)
-    box(top, METAL1, n_strips[0] - 0.08, LS_GND_LOW_Y + half, n_strips[0] + 0.08, LS_INVERTER_N_Y)
+
+    # sources to the lower gnd rail, the pmos source up to vddl
+    for x, bottom in ((set_strips[0], LS_PULL_Y), (reset_strips[1], LS_PULL_Y), (n_strips[0], pull_top - 0.5)):
+        box(top, METAL1, x - 0.08, LS_GND_LOW_Y + half, x + 0.08, bottom)
     box(top, METAL1, p_strips[0] - 0.08, LS_INVERTER_P_Y + 1.0, p_strips[0] + 0.08, LS_VDDL_Y)
 
-    # in reaches the inverter's gate through a poly jog
-    n_top = LS_INVERTER_N_Y + 0.5
+    # in: both pull-down gates of the set side and the inverter, through a poly jog
+    ls_gate_contact(top, set_gates[0], pull_top, LS_INPUT_Y, 0.13)
     jog_x = n_gates[0] - 0.5
-    box(top, GATPOLY, n_gates[0] - 0.065, n_top, n_gates[0] + 0.065, LS_INVERTER_P_Y)
+    box(top, GATPOLY, n_gates[0] - 0.065, pull_top, n_gates[0] + 0.065, LS_INVERTER_P_Y)
     box(top, GATPOLY, jog_x, LS_INPUT_Y - 0.1, n_gates[0] + 0.065, LS_INPUT_Y + 0.1)
     poly_contact(top, jog_x, LS_INPUT_Y)
     hline(top, METAL1, LS_IN_X - 0.195, jog_x + 0.16, LS_INPUT_Y, LS_BAR)
+    via(top, VIA1, LS_IN_X, LS_INPUT_Y)
+    vline(top, METAL2, LS_IN_X, LS_BOTTOM, LS_INPUT_Y, LS_LINE)
 
-    # inb from the inverter's drains across to the reset side
-    inb_x = ls_mirror("reset", LS_IN_X)
-    box(top, METAL1, n_strips[1] - 0.08, n_top, n_strips[1] + 0.08, LS_INVERTER_P_Y)
-    hline(top, METAL1, n_strips[1] - 0.08, inb_x + 0.195, LS_INPUT_Y, LS_BAR)
+    # inb: inverter drains to the reset pull-down's gate
+    box(top, METAL1, n_strips[1] - 0.08, pull_top, n_strips[1] + 0.08, LS_INVERTER_P_Y)
+    ls_gate_contact(top, reset_gates[0], pull_top, LS_INPUT_Y, 0.13)
+    hline(top, METAL1, n_strips[1] - 0.08, reset_gates[0] + 0.16, LS_INPUT_Y, LS_BAR)
 
     # vddl well and its tie
     box(top, NWELL, 0, LS_VDDL_WELL[0], LS_PITCH, LS_VDDL_WELL[1])
@@ -587,48 +594,42 @@ def draw_hinlog_ls(layout):
 
     load_gate = {}
     for side in ("set", "reset"):
-        line_x = ls_mirror(side, LS_IN_X)
+        mid_x = ls_mirror(side, LS_MID_X)
         latch_x = ls_mirror(side, LS_LATCH_X)
 
-        # PULL-DOWN
-        strips, gates, _ = ls_hv_device(top, side, "nmosHV", 11, 0.6, 2, LS_PULL_Y)
+        # CASCODE
+        strips, gates, _ = ls_hv_device(top, side, "nmosHV", 8, 0.6, 2, LS_CASCODE_Y)
         for x in gates:
-            ls_gate_contact(top, x, LS_PULL_Y + 0.01, LS_PULL_GATE_Y)
-        ends = gates + [line_x]
-        hline(top, METAL1, min(ends) - 0.195, max(ends) + 0.195, LS_PULL_GATE_Y, LS_BAR)
-        via(top, VIA1, line_x, LS_PULL_GATE_Y)
-        start_y = LS_BOTTOM if side == "set" else LS_INPUT_Y
-        vline(top, METAL2, line_x, start_y, LS_PULL_GATE_Y, LS_LINE)
-        via(top, VIA1, line_x, LS_INPUT_Y)
-
-        # sources to the gnd line in the middle, the drain across to the latch line
-        bar_y = LS_PULL_Y + 0.5
+            ls_gate_contact(top, x, LS_CASCODE_Y + 0.01, LS_VDDL_Y)
+        pull_strip = set_strips[1] if side == "set" else reset_strips[0]
+        via(top, VIA1, pull_strip, LS_PULL_Y + 0.5)
+        bar_y = LS_CASCODE_Y + 0.5
+        vline(top, METAL2, mid_x, LS_PULL_Y + 0.5, bar_y, LS_LINE)
         for x in (strips[0], strips[2]):
             via(top, VIA1, x, bar_y)
-        hline(top, METAL2, min(strips[0], LS_MIDDLE), max(strips[2], LS_MIDDLE), bar_y, 0.39)
-        jog_y = LS_PULL_Y + 3.5
+        hline(top, METAL2, strips[0], strips[2], bar_y, 0.39)
+        jog_y = LS_CASCODE_Y + 3.5
         via(top, VIA1, strips[1], jog_y)
         hline(top, METAL2, min(strips[1], latch_x), max(strips[1], latch_x), jog_y, 0.39)
 
         # OUTPUT INVERTER
         # The nmos and pmos gates share their poly across the well edge.
-        n_strips_out, n_gates_out, _ = ls_hv_device(top, side, "nmosHV", 1, 0.6, 1, LS_OUT_N_Y)
-        p_strips_out, _, _ = ls_hv_device(top, side, "pmosHV", 2, 0.6, 1, LS_OUT_P_Y)
+        n_strips_out, n_gates_out, _ = ls_hv_device(top, side, "nmosHV", 3, 0.6, 2, LS_OUT_N_Y)
+        p_strips_out, _, _ = ls_hv_device(top, side, "pmosHV", 6, 0.6, 2, LS_OUT_P_Y)
         for x in n_gates_out:
-            box(top, GATPOLY, x - 0.3, LS_OUT_N_Y + 1.0, x + 0.3, LS_OUT_P_Y)
+            box(top, GATPOLY, x - 0.3, LS_OUT_N_Y + 1.5, x + 0.3, LS_OUT_P_Y)
             poly_contact(top, x, LS_OUT_GATE_Y)
         ends = n_gates_out + [latch_x]
         hline(top, METAL1, min(ends) - 0.195, max(ends) + 0.195, LS_OUT_GATE_Y, LS_BAR)
         via(top, VIA1, latch_x, LS_OUT_GATE_Y)
-        source, output_x = (0, 1) if side == "set" else (1, 0)
-        box(top, METAL1, n_strips_out[source] - 0.08, LS_GND_HIGH_Y + half, n_strips_out[source] + 0.08,
-            LS_OUT_N_Y)
-        box(top, METAL1, p_strips_out[source] - 0.08, LS_OUT_P_Y + 2.0, p_strips_out[source] + 0.08,
-            LS_VDD_Y - half)
-        output_x = n_strips_out[output_x]
-        via(top, VIA1, output_x, LS_OUT_N_Y + 0.5)
-        via(top, VIA1, output_x, LS_OUT_P_Y + 1.0)
-        vline(top, METAL2, output_x, LS_OUT_N_Y + 0.5, LS_TOP, LS_LINE)
+        for x in (n_strips_out[0], n_strips_out[2]):
+            box(top, METAL1, x - 0.08, LS_GND_HIGH_Y + half, x + 0.08, LS_OUT_N_Y)
+        for x in (p_strips_out[0], p_strips_out[2]):
+            box(top, METAL1, x - 0.08, LS_OUT_P_Y + 3.0, x + 0.08, LS_VDD_Y - half)
+        output_x = n_strips_out[1]
+        via(top, VIA1, output_x, LS_OUT_N_Y + 0.75)
+        via(top, VIA1, output_x, LS_OUT_P_Y + 1.5)
+        vline(top, METAL2, output_x, LS_OUT_N_Y + 0.75, LS_TOP, LS_LINE)
 
         # CROSS-COUPLED LOAD
         inner = -1 if side == "set" else 0
@@ -639,7 +640,7 @@ def draw_hinlog_ls(layout):
         ls_gate_contact(top, load_gates[0], LS_LOAD_Y + 0.29, LS_CROSS_Y[0])
         load_gate[side] = load_gates[0]
 
-        # latch line from the pull-down's drain to the load
+        # latch line from the cascode to the load
         top_y = LS_CROSS_Y[1] if side == "set" else LS_CROSS_Y[0]
         vline(top, METAL2, latch_x, jog_y, top_y, LS_LINE)
         via(top, VIA1, latch_x, top_y)

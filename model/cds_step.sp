@@ -37,6 +37,11 @@ vcol_src col_src 0 pwl(0 {vfirst} {tprev+2*tclk} {vfirst} {tprev+2*tclk+200n} {v
 rcol col_src col 35k   $ follower output resistance
 ccol col 0 200f   $ column line and pixels, estimate
 
+* SWITCHING TIME POINTS
+* Lines 1 and 2 run the line schedule from tline, one line period apart.
+.include benches/timepoints.inc
+xtimepoints hinlog_timepoints first={tline} line={tline2-tline} tclk={tclk}
+
 * AMPLIFIER
 xcds vdd 0 col vref out az amp pb pc nb nc hinlog_cds
 xcload out 0 cap_cmim w=25.8u l=25.8u   $ 1 pF

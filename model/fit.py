@@ -274,6 +274,8 @@ def reduced_column_deck(currents):
              ".include benches/photodiode.inc", ".include ip/hinlog_cds.sp",
              ".include ip/hinlog_col.sp", "",
              ".param tclk=488.28125n ta=2u vb={vddl} edge=1n", "",
+             ".include benches/timepoints.inc",
+             "xtimepoints hinlog_timepoints first={ta} line={16*tclk} tclk={tclk} edge={edge}", "",
              "vdd vdd 0 {vdd}", "vddl vddl 0 {vddl}", "vbuf vbuf 0 {vddl}", "iref vdd iref 1u",
              ".nodeset v(iref)=0.9",
              "vrefsrc vrefsrc 0 1.2", "rref vrefsrc vref 1k",

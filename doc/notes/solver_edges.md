@@ -1,0 +1,42 @@
+# Solver stops at switch edges (review D1)
+
+## What was seen
+
+The whole-column transients stopped with "Timestep too small, trouble with node iref" at
+switch edges. resp stopped at ss 3.0 V 0 C bcs at 6.60 us (cycle 7 of row 0) and at fs 3.0 V
+0 C in row 3 on the signed-off column (`doc/crossings.md` of commit 123560b), frame at tt
+stopped at a relative tolerance of 1e-3 in row 2, and every level shifter that drove the switch
+lines harder than the signed-off one stopped resp, frame, fpn or the model bench in most
+mismatch samples (`doc/notes/level_shifter.md`, attempts 1 to 7).
+
+## Cause
+
+The stops were traced on the stopped decks in the simulator itself.
+
+- Sequencer-driven benches. A dac_bridge sets a time point where its 1 ns edge starts and
+  none where it ends. After a quiet stretch the next step is bounded only by a tenth of the step
+  before (up to 25 ns with a maximum step of 250 ns), so the solver took the bridge edge, the kit
+  buffer and the shifter flipping in one step of about 19 ns. Newton diverged there, with node
+  values up to 1e5 V. ngspice starts the shorter retry from the diverged values, the PSP models
+  return NaN there, and every retry fails down to the minimum step. iref is only the first
+  unconverged node in the list, and the bias block is not involved.
+- PWL-driven benches (fpn and the model bench). fpn sample 9 at slow_cold failed a step of
+  6.4 ns that took the break-before-make stage's own edge, amp closing 20 to 48 ns after az
+  opens. No source marks that edge. Newton reached NaN on its fourth iteration, and every retry
+  started there.
+
+Tolerances, integration methods, matrix solvers and the iref filter only moved the stops
+(attempt 6 of the shifter note), because none of them bounds the step at the edge.
+
+## Fix
+
+`benches/timepoints.inc` holds one subcircuit, `hinlog_timepoints`, whose PWL source drives
+nothing. Over every line it puts a pair of points 1 ns apart (the bridge's edge) on the switching
+events of cycles 0, 5 and 7, and points every 4 ns from 10 to 102 ns after the cycle-5 event,
+which covers the range of `nov_gap`. Each edge then starts from a step of 0.1 ns. The sequencer's
+bench model places it 10 ns after each clock edge (the d_cosim delay) from cycle 0 of line 0,
+and the reduced column, the model bench's reduced column and its amplifier deck from their own
+line starts. The cycles come from `rtl/hinlog_seq.sv`, and `tests/test_schedule.py` fails when
+the sequencer's schedule, the d_cosim delay or the line lengths and the time points part.
+
+With the time points frame runs at a relative tolerance of 1e-3 again, like resp and power.
