@@ -12,11 +12,25 @@ MISMATCH_CONFIG = "crossings/hinlog_mismatch.toml"
 SIGNOFF_CONFIG = "signoff/hinlog.toml"
 BENCHES = ["ls", "nov", "pixdc", "cds", "stab", "kick", "recover", "settle", "resp", "power"]
 OUTPUT = "doc/crossings.md"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def load(path):
     with open(path, "rb") as handle:
         return tomllib.load(handle)
+
+
+def load_with_includes(path):
+    """A configuration with the cells, benches and rows of the files that it includes."""
+    config = load(path)
+    include = config.pop("include", [])
+    for other in [include] if isinstance(include, str) else include:
+        for key, value in load_with_includes(os.path.join(ROOT, other)).items():
+            if isinstance(value, list):
+                config[key] = value + config.get(key, [])
+            else:
+                config.setdefault(key, value)
+    return config
 
 
 def rows_by_figure():
@@ -195,7 +209,7 @@ def main():
     revision += " with uncommitted changes" if dirty else ""
     config = load(CONFIG)
     corners = config["corner"]
-    common = load(config["include"])
+    common = load_with_includes(CONFIG)
     rows = rows_by_figure()
     workers = int(os.environ.get("CROSSING_JOBS", max(1, (os.cpu_count() or 2) // 2)))
     jobs = [(bench, corner["name"]) for corner in corners for bench in BENCHES]

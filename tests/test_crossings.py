@@ -36,9 +36,19 @@ def test_limits_both_sides():
 
 
 def test_every_bench_of_the_table_is_configured():
-    config = run.load(os.path.join(ROOT, "benches", "column.toml"))
+    config = run.load_with_includes(os.path.join(ROOT, "benches", "column.toml"))
     names = {bench["name"] for bench in config["bench"]}
     assert set(run.BENCHES) <= names
+
+
+def test_includes_add_up(tmp_path):
+    (tmp_path / "shared.toml").write_text('[spice]\noptions = "x"\n[[bench]]\nname = "kick"\n')
+    (tmp_path / "top.toml").write_text(f'include = "{tmp_path / "shared.toml"}"\n'
+                                       '[[bench]]\nname = "resp"\n[[cell]]\nname = "a"\n')
+    config = run.load_with_includes(str(tmp_path / "top.toml"))
+    assert [bench["name"] for bench in config["bench"]] == ["kick", "resp"]
+    assert config["spice"] == {"options": "x"} and config["cell"] == [{"name": "a"}]
+    assert "include" not in config
 
 
 def test_values_of_one_row_in_order():
