@@ -18,9 +18,13 @@ xs3 f amp out gnd sg13_hv_nmos w=1u l=0.6u
 * falls, so a dummy on azb takes most of its charge from the closed loop and
 * cancels only part of the injection. Amp rises after the non-overlap gap, when
 * inm is isolated. S1 opens with out on its other side, so less than half of its
-* channel goes to inm, and on the drawn cell a half-size dummy left the held
-* output 9 to 15 mV low. At 0.35 um it is within about 4 mV.
-xs1_dummy inm amp inm gnd sg13_hv_nmos w=0.35u l=0.6u   $ about a third of s1
+* channel goes to inm, and a half-size dummy over-compensates.
+* The width is set between the two netlists that bound silicon. The schematic
+* keeps the kit model's full gate overlap and fringe (pre_layout=1) and reads
+* the held output high, the extraction drops them and reads it low. At 0.42 um
+* the worst of each at the three corners is about as far from zero (5.5 mV
+* schematic, -5.8 mV extracted, both fast_hot).
+xs1_dummy inm amp inm gnd sg13_hv_nmos w=0.42u l=0.6u   $ centred between schematic and extraction
 * Node f needs no dummy, because the result is the charge held on inm and f is
 * driven again by out before it is read.
 .ends
