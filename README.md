@@ -118,8 +118,14 @@ occurred and its margin to that limit.
 | trim_reset, trim_capture, trim_midframe, trim_skew, trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the slope-trim code in the sequencer's testbench |
 | gate_trim_reset, gate_trim_capture, gate_trim_midframe, gate_trim_skew, gate_trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the same on the routed netlist |
 
-The schematic devices carry the kit model's estimated overlap and fringe capacitance, which
-the extraction replaces, so the kick and the held-output offset read larger on the schematic.
+The charge-sensitive rows (kicks, open loop, held-output offset and the shifter's stress)
+bracket silicon, because an extracted MOS loses part of its gate overlap and fringe capacitance,
+which the kit's extraction does not restore, so the extraction reads them low. The schematic,
+which keeps the model's whole estimate and none of the wiring loads, reads them high. CI judges
+them on both (`signoff/hinlog_schematic.toml`, `doc/notes/kick_extracted.md`). With S1's dummy
+at 0.42 um, centred between the two after the table above was made, `cds_error` is 4.13 to 5.50
+mV on the schematic and -4.94 to -5.81 mV extracted (`signoff run signoff/hinlog_schematic.toml`
+and `signoff sim signoff/hinlog.toml cds`, commit 2193cec).
 
 Review M1 is open. The signed-off level shifter lets a latch node dip below gnd at every
 falling input edge, so `ls_stress_over_vdd` and `ls_junction_forward` read 0.44 V on the
@@ -184,13 +190,14 @@ They install the Python packages they use (pytest, matplotlib, klayout). `.ci/ru
 The project needs `signoff`, the sign-off tool on the machine's path. Only its last line SIGNOFF
 PASS means signed off. `signoff/pending` lists each row, cell or planted fault that is not met or
 not built, with its reason, and CI prints that list at the end. It holds the two rows of review
-M1 (`ls_stress_over_vdd` and `ls_junction_forward`), so
-`signoff/hinlog.toml` ends in SIGNOFF OPEN and is not signed off; every other configuration ends
-in SIGNOFF PASS.
+M1 (`ls_stress_over_vdd` and `ls_junction_forward`) under both configurations that judge them, so
+`signoff/hinlog.toml` and `signoff/hinlog_schematic.toml` end in SIGNOFF OPEN and are not signed
+off. Every other configuration ends in SIGNOFF PASS.
 
 | configuration | kind | what it holds |
 |---|---|---|
 | `signoff/hinlog.toml` | models | the locked limits (`signoff/hinlog.limits.toml`, an equal copy), the cells and benches of `benches/column.toml`, the project rows, two circuit faults and the logic fault |
+| `signoff/hinlog_schematic.toml` | models | the charge-sensitive rows of `benches/charge_rows.toml` on the schematics, with the short benches of `benches/short_benches.toml`, at the three corners |
 | `signoff/hinlog_ota.toml` | analog | the drawn OTA: DRC, LVS, extraction and its open-loop gain |
 | `signoff/hinlog_sc.toml` | analog | the drawn switched-capacitor network: DRC, LVS, extraction and its gain Cin/Cf |
 | `signoff/hinlog_pix2.toml` | analog | the drawn pixel pair: DRC, LVS, extraction, its slope at pd, and a layout fault |
@@ -202,7 +209,10 @@ in SIGNOFF PASS.
 
 `benches/column.toml` holds the leaf cells (with the layout of each drawn one) and the
 benches, so that the crossing runs of `crossings/hinlog_crossings.toml` and the model records of
-`records/hinlog_records.toml` simulate exactly what is signed off.
+`records/hinlog_records.toml` simulate exactly what is signed off. It takes the simulator options
+and the short benches (kick, cds, settle and ls) from `benches/short_benches.toml`, which
+`signoff/hinlog_schematic.toml` includes as well. The rows that both judge are in
+`benches/charge_rows.toml`.
 
 ## Layout of the tree
 
@@ -233,7 +243,8 @@ benches, so that the crossing runs of `crossings/hinlog_crossings.toml` and the 
   pair past the sink and the calibration source to Cin stays an estimate: 7 fF on col and 7 fF
   on calln, as Metal2 at about 0.11 fF/um.
 - The kit buffers that stand for the sequencer's output drivers are simulated from the kit's
-  layout, extracted (`parasitics = "c"` in `benches/column.toml`).
+  layout, extracted (`parasitics = "c"` in `benches/column.toml`), and from the kit's SPICE
+  netlist in `signoff/hinlog_schematic.toml`, as `--schematic` does.
 - Every deck that feeds iref starts the operating point from `.nodeset v(iref)=0.9`. From all
   nodes at 0 V the first Newton run can stop at a false point with iref near -1e13 V
   (`doc/notes/hinlog_bias.md`).

@@ -176,8 +176,14 @@ occurred and its margin to that limit.
 | trim_reset, trim_capture, trim_midframe, trim_skew, trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the slope-trim code in the sequencer's testbench |
 | gate_trim_reset, gate_trim_capture, gate_trim_midframe, gate_trim_skew, gate_trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the same on the routed netlist |
 
-The schematic devices carry the kit model's estimated overlap and fringe capacitance, which
-the extraction replaces, so the kick and the held-output offset read larger on the schematic.
+The charge-sensitive rows (kicks, open loop, held-output offset and the shifter's stress)
+bracket silicon, because an extracted MOS loses part of its gate overlap and fringe capacitance,
+which the kit's extraction does not restore, so the extraction reads them low. The schematic,
+which keeps the model's whole estimate and none of the wiring loads, reads them high. With S1's
+dummy at 0.42 um, centred between the two after the table above was made, the held-output offset
+(`cds_error`) is 4.13 to 5.50 mV on the schematic and -4.94 to -5.81 mV extracted (`signoff run
+signoff/hinlog_schematic.toml` and `signoff sim signoff/hinlog.toml cds`, commit 2193cec), so
+silicon's offset lies within about 6 mV of zero.
 
 The sections below take their figures from the CI run of ae6fe4c, in which the OTA, the
 switched-capacitor network and the pixel pair were extracted and the other cells schematic,

@@ -38,6 +38,54 @@ We cut the dummy to 0.35 um. The held-output error on the extracted cell was the
 at the three corners and -2.5 to -3.9 mV at five crossings, and -2.2 to +0.1 mV at the corners
 once az was driven by a single inverter, from `signoff sim` of the cds bench.
 
+That width centred the extracted figure alone, and left the schematic 12.3 mV high at fast_hot.
+Neither netlist is silicon. The extraction drops part of every gate edge's overlap and fringe
+capacitance, and the schematic keeps the model's full estimate with none of the wiring that
+loads inm (`doc/notes/kick_extracted.md`). We now size the dummy so that the schematic's worst
+corner and the extraction's worst corner lie about as far from zero, which puts silicon's offset
+between them and within about 6 mV at the three corners. The sweep below gives `cds_error` in mV,
+with the width edited in `ip/hinlog_sc.sp` and `layout/hinlog_core.py` together.
+
+| dummy (um) | schematic slow_cold | tt | fast_hot | extracted slow_cold | tt | fast_hot |
+|---|---|---|---|---|---|---|
+| 0.35 | 7.58 | 9.90 | 12.29 | -2.27 | -1.32 | -0.28 |
+| 0.40 | 5.12 | 6.39 | 7.48 | -4.17 | -4.13 | -4.23 |
+| 0.41 | 4.62 | 5.69 | 6.47 | -4.56 | -4.69 | -5.02 |
+| 0.42 | 4.13 | 4.98 | 5.50 | -4.94 | -5.25 | -5.81 |
+| 0.45 | 2.65 | 2.88 | 2.59 | -6.09 | -6.93 | -8.18 |
+
+We chose 0.42 um (5.50 mV against -5.81 mV). Each 0.01 um lowers the held output by 0.5 to 1.0
+mV on the schematic and 0.4 to 0.8 mV on the extraction, so the two netlists stay 9 to 13 mV
+apart at each corner and the width mostly moves their centre. The drawn cell passes DRC, LVS and
+`sc_gain` at that width (`signoff run signoff/hinlog_sc.toml` on commit 2193cec, SIGNOFF PASS,
+gain 0.9979 to 0.9982 extracted). At 0.42 um the other short benches gave these figures (limits
+in the README):
+
+| figure | netlist | slow_cold | tt | fast_hot |
+|---|---|---|---|---|
+| kick_pd (mV) | schematic | 2.007 | 2.174 | 2.425 |
+| kick_pd (mV) | extracted | 1.201 | 1.313 | 1.485 |
+| kick_drift_500p (mV) | schematic | 0.510 | 0.531 | 0.553 |
+| kick_drift_500p (mV) | extracted | 0.083 | 0.091 | 0.110 |
+| kick_drift_300p (mV) | schematic | 0.401 | 0.405 | 0.409 |
+| kick_drift_300p (mV) | extracted | 0.229 | 0.233 | 0.238 |
+| openloop_corners (mV) | schematic | 59.2 | 64.1 | 68.2 |
+| openloop_corners (mV) | extracted | 40.4 | 46.2 | 51.5 |
+| settle_col_select (ns) | schematic | 93.6 | 93.1 | 94.6 |
+| settle_col_select (ns) | extracted | 93.7 | 94.0 | 96.3 |
+| settle_col_cal (ns) | schematic | 201.6 | 226.6 | 261.7 |
+| settle_col_cal (ns) | extracted | 275.6 | 302.4 | 342.3 |
+| settle_out_select (ns) | schematic | 82.5 | 112.2 | 123.2 |
+| settle_out_select (ns) | extracted | 112.7 | 120.8 | 128.7 |
+| settle_out_cal (ns) | schematic | 348.0 | 364.3 | 393.2 |
+| settle_out_cal (ns) | extracted | 408.7 | 426.1 | 458.6 |
+
+Every row is met. The sweep ran `signoff sim signoff/hinlog.toml cds --corner X`, with
+`--schematic` and without it after `make layout`, on commit 1b55c66 with the width edited. The
+figures at 0.42 um come from `signoff run signoff/hinlog_schematic.toml` (schematic) and
+`signoff sim signoff/hinlog.toml BENCH --corner X` after `make layout` (extracted), both on
+commit 2193cec. The sweep's 0.42 um row equals them.
+
 ## Operating point of the amplify loop in stab
 
 In the amplify state inm has no DC path. A 1 Tohm resistor from inm to the OTA
