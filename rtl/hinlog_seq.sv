@@ -93,8 +93,8 @@ module hinlog_seq #(
 
     // TRIM STROBE SYNCHRONIZER
     // trim is taken on the edge after the strobe leaves the second flip-flop, two to
-    // three clocks after the strobe rose, so the system holds the strobe and the bus
-    // for three clocks.
+    // three clocks after the strobe rose or four if the first resolves late, so the
+    // system holds the strobe for three clocks and the bus for one clock more.
     logic [2:0] load_sync;
     logic       load_edge;
 

@@ -208,8 +208,8 @@ module hinlog_seq_tb;
         end
     endtask
 
-    // The strobe rises before the coming edge and is held for exactly three clocks,
-    // the least the system guarantees, and the bus is released as it falls.
+    // The strobe rises before the coming edge and is held for exactly three clocks, and
+    // the bus is released exactly one clock after it falls, the least the system guarantees.
     task automatic load(input int steps);
         loaded = unit_code(steps);
         loaded_steps = steps;
@@ -218,7 +218,24 @@ module hinlog_seq_tb;
                 trim = 6'(steps);
                 #(PERIOD / 4.0) trim_load = 1'b1;
                 #(3.0 * PERIOD) trim_load = 1'b0;
-                trim = ~6'(steps);
+                #(PERIOD) trim = ~6'(steps);
+            end
+        join_none
+    endtask
+
+    // The strobe rises 1 ns before the coming edge and the first flip-flop takes it a
+    // clock late, as it can when the strobe meets that edge. The bench models this by
+    // delivering the strobe to the pin 1 ns after the edge. The bus is then taken 1 ns
+    // after the strobe falls, so a bus released as the strobe falls would be taken.
+    task automatic late_load(input int steps);
+        loaded = unit_code(steps);
+        loaded_steps = steps;
+        fork
+            begin
+                trim = 6'(steps);
+                #(PERIOD / 2.0 + 1.0) trim_load = 1'b1;
+                #(3.0 * PERIOD - 2.0) trim_load = 1'b0;
+                #(PERIOD) trim = ~6'(steps);
             end
         join_none
     endtask
@@ -240,7 +257,7 @@ module hinlog_seq_tb;
             if (strobe) begin
                 #(PERIOD / 2.0 - 40.0) trim_load = 1'b1;
                 #(3.0 * PERIOD) trim_load = 1'b0;
-                trim = ~value;
+                #(PERIOD) trim = ~value;
             end
             begin
                 #(PERIOD / 2.0 + late * PERIOD - 100.0);
@@ -259,6 +276,19 @@ module hinlog_seq_tb;
         expect_next(SKEW, unit_code(steps), unit_code(steps));
         run_to((FRAME + offset - 1) % FRAME);
         skewed_load(steps, 1'b1, msb_first, late);
+        run_out();
+    endtask
+
+    // A late strobe whose first edge is offset clocks from row 0 is staged on the edge
+    // at offset + 3, so offset -4 and earlier reach that row 0 and later ones the next.
+    task automatic late_trial(input int steps, input int offset);
+        logic [5:0] first;
+
+        first = (offset + 3 < 0) ? unit_code(steps) : loaded;
+        expect_next(SKEW, first, first);
+        expect_next(SKEW, unit_code(steps), unit_code(steps));
+        run_to((FRAME + offset - 1) % FRAME);
+        late_load(steps);
         run_out();
     endtask
 
@@ -329,7 +359,7 @@ module hinlog_seq_tb;
             begin
                 #(3.0 * PERIOD / 4.0) trim = 6'd31;
                 trim_load = 1'b1;
-                #(2.0 * PERIOD) trim_load = 1'b0;
+                #(3.0 * PERIOD) trim_load = 1'b0;
             end
         join_none
         #(PERIOD / 4.0) reset_for(5);
@@ -377,6 +407,13 @@ module hinlog_seq_tb;
         end
         unloaded_trial(8, 1'b0);
         unloaded_trial(7, 1'b1);
+
+        // FIRST SYNCHRONISING FLIP-FLOP A CLOCK LATE
+        // ~8 and ~7 are neither code, so a bus taken after its release is seen.
+        for (int offset = -5; offset <= -2; offset++) begin
+            late_trial(8, offset);
+            late_trial(7, offset);
+        end
 
         // CLAMP AT BOTH ENDS
         group = CLAMP;
