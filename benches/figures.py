@@ -147,6 +147,26 @@ def settle_time(times, values, start, final_time, band=BAND_V):
     return last_outside(times, values, start, final_time, final, band) - start
 
 
+def time_constant(times, values, start, final_time):
+    """Time from start until the wave first makes 1 - 1/e of its step to the value at final_time."""
+    initial = value_at(times, values, start)
+    step = value_at(times, values, final_time) - initial
+    if step == 0:
+        raise FigureError("the wave makes no step")
+    target = initial + (1 - math.exp(-1)) * step
+    previous = (start, initial)
+    for time, value in zip(times, values):
+        if time <= start:
+            continue
+        if time > final_time:
+            break
+        if (value - target) * step >= 0:
+            t1, v1 = previous
+            return t1 + (time - t1) * (target - v1) / (value - v1) - start
+        previous = (time, value)
+    raise FigureError("the wave never makes 1 - 1/e of its step")
+
+
 def excursion(times, values, start, stop):
     """Largest distance of the wave from its value at start, over [start, stop]."""
     if stop <= start:
@@ -372,7 +392,17 @@ def ls(folder):
             "junction_forward_v": junction_forward(devices, names, columns)}
 
 
-BENCHES = {"ls": ls, "resp": resp, "frame": frame, "settle": settle, "recover": recover, "fpn": fpn}
+def bias_step(folder):
+    times, (reference, copy) = read_wave(os.path.join(folder, "bias_step.wave"), 2)
+    ((start, final_time),) = read_rows(os.path.join(folder, "events.txt"), "step", 2)
+    figures = {"iref_tau_us": time_constant(times, reference, start, final_time) * 1e6}
+    for name, values in (("iref", reference), ("ncopy", copy)):
+        band = 0.01 * abs(value_at(times, values, final_time) - value_at(times, values, start))
+        figures[f"{name}_settle_us"] = settle_time(times, values, start, final_time, band) * 1e6
+    return figures
+
+
+BENCHES = {"bias_step": bias_step, "ls": ls, "resp": resp, "frame": frame, "settle": settle, "recover": recover, "fpn": fpn}
 
 
 def main(arguments):

@@ -90,6 +90,19 @@ def test_settle_sees_a_late_excursion():
     assert time == pytest.approx(1.1e-6 + 0.1e-6 * 0.8, rel=1e-6)
 
 
+@pytest.mark.parametrize("step", [0.2, -0.2])
+def test_time_constant_of_an_exponential(step):
+    tau = 50e-9
+    times, values = exponential(1e-6, 1.0, -step, tau, 2e-6)
+    assert figures.time_constant(times, values, 1e-6, 2.9e-6) == pytest.approx(tau, rel=2e-3)
+
+
+def test_time_constant_needs_a_step():
+    times = [0.0, 1e-6, 2e-6]
+    with pytest.raises(figures.FigureError):
+        figures.time_constant(times, [1.0, 1.0, 1.0], 0.0, 2e-6)
+
+
 def test_recovery_from_below():
     tau = 100e-6
     times, values = exponential(0.0, 2.0, -0.1, tau, 1e-3)
@@ -227,6 +240,22 @@ def test_resp_from_the_case_file(tmp_path):
     assert result["hold_droop_mv"] == pytest.approx(0.5, abs=0.01)
 
 
+def test_bias_step_from_files(tmp_path):
+    # iref 2.5 mV up with tau 0.27 us, the copy 9.8 nA down with 0.3 us, from 2 us
+    lines = []
+    for k in range(14001):
+        time = k * 1e-9
+        rise = 0.0 if time < 2e-6 else 1 - math.exp(-(time - 2e-6) / 0.27e-6)
+        fall = 0.0 if time < 2e-6 else 1 - math.exp(-(time - 2e-6) / 0.3e-6)
+        lines.append(f"{time:.9e} {0.848 + 2.5e-3 * rise:.9e} {-1e-6 - 9.8e-9 * fall:.9e}\n")
+    write(tmp_path, "bias_step.wave", "".join(lines))
+    write(tmp_path, "events.txt", "step 2e-6 14e-6\n")
+    result = figures.bias_step(str(tmp_path))
+    assert result["iref_tau_us"] == pytest.approx(0.27, rel=2e-3)
+    assert result["iref_settle_us"] == pytest.approx(0.27 * math.log(100), rel=2e-3)
+    assert result["ncopy_settle_us"] == pytest.approx(0.3 * math.log(100), rel=2e-3)
+
+
 @pytest.mark.parametrize("text", [
     "",
     "row 0 1e-11 0.6\n",
@@ -242,7 +271,7 @@ def test_garbled_held_file_fails(tmp_path, text):
 
 def test_missing_file_fails_on_the_command_line(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    for bench in ("ls", "resp", "frame", "settle", "recover", "fpn"):
+    for bench in ("bias_step", "ls", "resp", "frame", "settle", "recover", "fpn"):
         result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "figures.py"), bench],
                                 env=environment, capture_output=True, text=True)
         assert result.returncode != 0
