@@ -395,7 +395,9 @@ def ls(folder):
 def bias_step(folder):
     times, (reference, copy) = read_wave(os.path.join(folder, "bias_step.wave"), 2)
     ((start, final_time),) = read_rows(os.path.join(folder, "events.txt"), "step", 2)
-    figures = {"iref_tau_us": time_constant(times, reference, start, final_time) * 1e6}
+    step = value_at(times, reference, final_time) - value_at(times, reference, start)
+    figures = {"iref_step_mv": step * 1e3,
+               "iref_tau_us": time_constant(times, reference, start, final_time) * 1e6}
     for name, values in (("iref", reference), ("ncopy", copy)):
         band = 0.01 * abs(value_at(times, values, final_time) - value_at(times, values, start))
         figures[f"{name}_settle_us"] = settle_time(times, values, start, final_time, band) * 1e6

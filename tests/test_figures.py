@@ -251,6 +251,7 @@ def test_bias_step_from_files(tmp_path):
     write(tmp_path, "bias_step.wave", "".join(lines))
     write(tmp_path, "events.txt", "step 2e-6 14e-6\n")
     result = figures.bias_step(str(tmp_path))
+    assert result["iref_step_mv"] == pytest.approx(2.5, rel=1e-6)
     assert result["iref_tau_us"] == pytest.approx(0.27, rel=2e-3)
     assert result["iref_settle_us"] == pytest.approx(0.27 * math.log(100), rel=2e-3)
     assert result["ncopy_settle_us"] == pytest.approx(0.3 * math.log(100), rel=2e-3)
