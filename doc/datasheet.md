@@ -240,10 +240,10 @@ next sample; the model gives 328 to 446 us (`make records` on commit e8e0ff3).
 ## Power
 
 The column takes 40.3 uW at 3.3 V, 27 C, typical, from vdd, vddl and the reference current,
-over one line. The sequencer serves every column of a sensor and is reported apart: 12.5 uW at
+over one line. The sequencer serves every column of a sensor and is reported apart: 14.5 uW at
 the typical Liberty corner (1.2 V, 25 C), with the switching activity of its gate-level
-testbench, and 7040 um2 of cells (398 cells, 82 flip-flops) in a 150 x 150 um block, from the
-flow of the same CI run.
+testbench, and 8455 um2 of cells (516 cells, 97 flip-flops, trim logic included) in a
+150 x 150 um block, from the flow run named in the section "Sequencer".
 
 ## Gate stress at 3.6 V
 
@@ -291,9 +291,9 @@ loaded at a time and a 5% derate on every cell and net delay.
 | standard-cell area | 8455 um2 |
 | power at typical | 14.5 uW, averaged over the testbench |
 
-These come from `signoff sim signoff/hinlog.toml flow` on commit 50b7d8f, which added the trim
-logic. Its own testbench and the bench around the column
-model pass on the RTL and on the routed netlist.
+These come from `signoff sim signoff/hinlog.toml flow` on commit 7f2cdef, which holds the trim
+logic and the testbench whose activity gives the power. Its own testbench and the bench around
+the column model pass on the RTL and on the routed netlist.
 
 ### Trim code
 
@@ -303,7 +303,7 @@ and the column runs at the signed-off gain whatever is written.
 
 | register | cleared by reset to | loaded |
 |---|---|---|
-| staged | trim 0 | from trim, clamped to -21 to +13 steps, two to three clocks after trim_load rises |
+| staged | trim 0 | from trim, clamped to -21 to +13 steps, two to three clocks after trim_load rises (up to four if the first synchronising flip-flop resolves late) |
 | active (trim_code) | trim 0, unit code 21 | from the staged register on the edge that starts row 0 |
 
 - trim_load passes two synchronising flip-flops, and the bus is taken on the edge after the
@@ -318,8 +318,13 @@ and the column runs at the signed-off gain whatever is written.
   TRIM_MAX, TRIM_ZERO) and will be fixed by the sizing of the capacitor units.
 - The rows trim_reset, trim_capture, trim_midframe, trim_skew and trim_clamp count the errors of
   each case in the sequencer's testbench, and the gate_trim rows count them again on the routed
-  netlist. All read 0 in the CI run of c46cefe, whose faults check also gave 44 skew errors for
-  the planted fault trim_one_flop (one synchronising flip-flop, RTL testbench).
+  netlist. The testbench drives every strobe as the system must, and its late cases deliver the
+  strobe just after an edge, as a first flip-flop that resolves a clock late would see it, so
+  that the bus is taken after trim_load has fallen. Those cases count into trim_skew.
+- All ten rows read 0 on commit 7f2cdef (`make -s -f rtl.mk seq-figures` and
+  `signoff sim signoff/hinlog.toml flow`). The planted fault trim_one_flop (one synchronising
+  flip-flop), applied to a copy of the RTL and run in the RTL testbench of the same commit, gives
+  46 trim_skew errors and 1 trim_capture error. The faults check of CI was not run on it.
 
 ## Column model
 
