@@ -41,6 +41,6 @@ xmn nc nc gnd gnd sg13_hv_nmos w=1u l=4u                  $ weak diode, tracks t
 * The reference arrives on a line shared by a sensor's columns, and iref carries the
 * gates of both cascodes, where edges that kick nb or pc arrive through the overlap
 * capacitance. 1 pF stands for the line and holds iref against them. With rref and the
-* diode it settles in about 0.2 us.
+* diode its time constant is about 0.27 us, and a small step settles to 1% in about 1.24 us.
 xcref iref gnd cap_cmim w=20u l=33u   $ 1 pF
 .ends

@@ -36,7 +36,8 @@ The bypass from iref to nb was tried first, in a whole `signoff run`, and the co
 iref again in resp at tt and in one of the 40 fpn samples. A capacitor to nb also couples nb's
 own kicks into iref. The bias block now has 1 pF (cap_cmim, 20 x 33 um) from iref to gnd,
 which stands for the line that brings the reference to a sensor's columns as well. With rref
-and the diode it settles in about 0.2 us. The reference and its copies are unchanged at DC.
+and the diode its time constant is 0.27 us at tt, and iref settles to 1% of a small step in
+1.24 us (extracted, see below). The reference and its copies are unchanged at DC.
 It did not end the stops either: the next whole run stopped in frame at tt and in fpn sample 9,
 and the column went back to the signed-off shifter (`doc/notes/level_shifter.md`). The filter
 stays, because a reference line of that size is what a sensor gives the column.
@@ -56,3 +57,30 @@ at tt), and the operating point and the first point of every sweep then find the
 
 These runs are `signoff sim` runs of resp and of the bias cell's bench at tt and `signoff run
 signoff/hinlog.toml`, on commits 00e2105 and fbfa47d with each change in a copy of the tree.
+
+## Settling of the iref filter
+
+The bench `bias_step` of `signoff/hinlog_bias.toml` steps the reference current from 1 uA to
+1.01 uA in 1 ns and records iref and the current of a copied NMOS unit for 12 us. The time
+constant is the time to 1 - 1/e of the step of iref, and each settling time runs to the last
+moment outside 1% of that node's step.
+
+| corner | iref step (mV) | time constant (us) | iref to 1% (us) | copied unit to 1% (us) |
+|---|---|---|---|---|
+| tt, extracted | 2.478 | 0.269 | 1.240 | 1.263 |
+| tt, schematic | 2.478 | 0.264 | 1.216 | 1.236 |
+| slow_cold, extracted | 3.043 | 0.356 | 1.641 | 1.664 |
+| slow_cold, schematic | 3.043 | 0.350 | 1.613 | 1.634 |
+| fast_hot, extracted | 1.937 | 0.196 | 0.909 | 0.931 |
+| fast_hot, schematic | 1.937 | 0.192 | 0.888 | 0.908 |
+
+At tt iref moves 2.48 mV for 10 nA, so rref and the diode present 0.25 Mohm, and the time
+constant is that resistance on 1.06 to 1.08 pF, the capacitor and the cascode gates on iref.
+Every settling time is close to 4.6 time constants, so the filter acts as a single pole. A copy
+of the deck with the step reversed, not kept, gave the same figures within 0.4% at tt.
+
+These are `signoff sim signoff/hinlog_bias.toml bias_step --corner CORNER`, with `--schematic`
+for the schematic rows, on commit b301cfc. Review D6 gave 0.28 us
+and 1.2 us, against the 0.2 us stated before. We find the same settling and a time constant
+4% lower (extracted). No row reads the bench. A line lasts 31.25 us, far longer than any of
+these figures.
