@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, and the findings were folded
 into it. A second reading of the plan added two more cases (S1, S2). The first
 whole column was reviewed in turn (L1 to L5), and so was the signed-off column
-with its core drawn (M1 to M5), and the plan of the slope trim (T1 to T5).
-Each row names the test or run that covers the
-case now.
+with its core drawn (M1 to M5), the plan of the slope trim (T1 to T5) and
+the column with every leaf cell drawn (D1 to D7). Each row names the test or
+run that covers the case now.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,73 @@ case now.
        unit and the noise referred through Cf stand in ``signoff/pending``
        (``trim_sc_gain``, ``trim_unit_swap``, ``trim_noise``).
      - nothing yet
+   * - D1
+     - The whole-column transient stopped with "timestep too small" at
+       switch edges (resp at ss 3.0 V 0 C bcs and fs 3.0 V 0 C, frame at a
+       relative tolerance of 1e-3, and every stronger shifter in most
+       mismatch samples). A dac_bridge or PWL edge sets a time point only
+       where it starts, so the solver took the edge, a kit buffer and a
+       shifter flipping in one step, or the break-before-make stage's own
+       amp edge, and Newton diverged to NaN.
+     - serious
+     - ``hinlog_timepoints`` (``benches/timepoints.inc``), a source that
+       drives nothing, marks the edges of cycles 0, 5 and 7 and every 4 ns
+       over 10 to 102 ns after cycle 5, placed by the sequencer's bench
+       model, the reduced column and the model bench's decks. frame is back
+       at 1e-3. ``doc/notes/solver_edges.md``.
+     - ``tests/test_schedule.py`` (fails when the sequencer's schedule, the
+       d_cosim delay or the line lengths and the time points part); every
+       whole-column bench at the three corners and the 40 fpn samples in
+       CI; every crossing of ``make crossings`` (``doc/crossings.md``)
+   * - D2
+     - M1 was still open (see M1).
+     - serious
+     - The cascoded shifter back in the column, schematic and drawn.
+     - ``ls_stress_over_vdd`` and ``ls_junction_forward`` extracted and on
+       the schematic; ``ls_delay`` at sf 3.6 V 0 C with vddl 1.08 V in
+       ``doc/crossings.md``; the shifter's leakage in the datasheet
+   * - D3
+     - An extracted MOS drops gate overlap and fringe capacitance, so
+       charge-sensitive figures read low on the extraction and high on the
+       schematic.
+     - serious
+     - The charge-sensitive rows are judged on both: they live in
+       ``benches/charge_rows.toml``, included by ``signoff/hinlog.toml``
+       (extracted) and ``signoff/hinlog_schematic.toml`` (schematics, short
+       benches of ``benches/short_benches.toml``). S1's dummy is 0.42 um,
+       which centres ``cds_error`` between the two.
+     - ``kick_pd``, ``kick_drift_500p``, ``kick_drift_300p``,
+       ``cds_error``, ``openloop_corners``, ``ls_stress_over_vdd`` and
+       ``ls_junction_forward`` in both configurations at the three corners;
+       ``doc/notes/kick_extracted.md`` and ``doc/notes/amplifier.md``
+   * - D4
+     - The datasheet's sequencer power, area and cell counts predated the
+       trim logic.
+     - minor
+     - Both places take the flow run of commit 7f2cdef, which includes it.
+     - the datasheet's sections "Power" and "Sequencer"
+   * - D5
+     - The trim testbench changed trim on the edge on which trim_load fell,
+       held the strobe two clocks, and had no case of a first synchroniser
+       flip-flop that resolves a clock late.
+     - minor
+     - Every case holds the strobe three clocks and the bus one clock past
+       its fall; a late case sends the strobe 1 ns after an edge.
+     - ``trim_skew`` and ``gate_trim_skew`` (the late case counts there);
+       the planted fault ``trim_one_flop``
+   * - D6
+     - The iref filter was said to settle in 0.2 us.
+     - minor
+     - Measured with ``benches/bias_step.sp``: a time constant of 0.27 us
+       and 1% settling in 1.24 us at tt, extracted.
+     - ``doc/notes/hinlog_bias.md`` and the comment in ``ip/hinlog_bias.sp``
+   * - D7
+     - The fitted closed-loop gain was 0.971 where the drawn sc cell
+       measures Cin/Cf = 0.998.
+     - moderate
+     - 2.09 fF from inm to out between two Metal3 port lines of the drawn
+       OTA, in parallel with Cf. ``doc/notes/closed_loop_gain.md``.
+     - the model bench's fitted ``cin_cf`` (every corner)
 
 Line schedule after L1
 ----------------------

@@ -5,7 +5,8 @@ continuous-time logarithmic pixels on one column line, a 1 uA cascode sink, a sw
 calibration source, an auto-zeroed switched-capacitor amplifier of gain one, 67 level shifters
 from 1.2 V logic, a bias block fed by one reference current, and a row sequencer in
 SystemVerilog. The analog devices are sg13_hv transistors, cap_cmim capacitors and rhigh
-resistors at 3.3 V; only the level shifters' input inverters are sg13_lv at 1.2 V.
+resistors at 3.3 V; only the level shifters' input inverters and pull-downs are sg13_lv at
+1.2 V.
 
 Each pixel loads its photodiode with a weak-inversion NMOS whose gate is at the supply, so the
 photodiode node moves by UT ln10 per decade of photocurrent. A correlated double sample removes
@@ -127,13 +128,11 @@ at 0.42 um, centred between the two after the table above was made, `cds_error` 
 mV on the schematic and -4.94 to -5.81 mV extracted (`signoff run signoff/hinlog_schematic.toml`
 and `signoff sim signoff/hinlog.toml cds`, commit 2193cec).
 
-Review M1 is open. The signed-off level shifter lets a latch node dip below gnd at every
-falling input edge, so `ls_stress_over_vdd` and `ls_junction_forward` read 0.44 V on the
-extraction (0.53 V and 0.44 V on the schematic). A cascoded shifter and a resized one meet both
-rows on their own bench, but with either the whole-column simulations stop on the solver
-("timestep too small") at switch edges, and a tighter tolerance did not end the stops. Seven
-attempts are recorded in `doc/notes/level_shifter.md`, and the column keeps the signed-off
-shifter, drawn.
+Each level shifter pulls its latch down through a thin-oxide NMOS under an hv cascode whose
+gate is on vddl, so a falling input edge lands on the cascode's source and no longer kicks a
+latch node below gnd (review M1, `doc/notes/level_shifter.md`). The whole-column benches run
+through every switch edge because a source that drives nothing puts time points on each edge of
+the line schedule and over the break-before-make gap (review D1, `doc/notes/solver_edges.md`).
 
 The drawn cells, each with its own configuration of kind analog (the kit's DRC deck, an LVS
 match and a row simulated on the extraction at the three corners):
@@ -189,10 +188,8 @@ They install the Python packages they use (pytest, matplotlib, klayout). `.ci/ru
 
 The project needs `signoff`, the sign-off tool on the machine's path. Only its last line SIGNOFF
 PASS means signed off. `signoff/pending` lists each row, cell or planted fault that is not met or
-not built, with its reason, and CI prints that list at the end. It holds the two rows of review
-M1 (`ls_stress_over_vdd` and `ls_junction_forward`) under both configurations that judge them, so
-`signoff/hinlog.toml` and `signoff/hinlog_schematic.toml` end in SIGNOFF OPEN and are not signed
-off. Every other configuration ends in SIGNOFF PASS.
+not built, with its reason, and CI prints that list at the end. It holds only the unbuilt parts
+of the slope trim, which no configuration runs yet.
 
 | configuration | kind | what it holds |
 |---|---|---|
@@ -235,8 +232,12 @@ and the short benches (kick, cds, settle and ls) from `benches/short_benches.tom
   (`doc/notes/cosim_time_reversal.md`). Icarus runs the sequencer's testbenches.
 - Until its first clock edge the sequencer's registers are unset, so the drive ORs the inverted
   rst_n into az. The operating point then starts in the reset state (az high).
-- resp and power use a relative tolerance of 1e-3; the other benches use 1e-4. frame went back to
-  1e-4 when, with the level shifters extracted, it stopped at 1e-3 (`doc/notes/level_shifter.md`).
+- resp, frame and power use a relative tolerance of 1e-3; the other benches use 1e-4.
+- Every stimulus file places `hinlog_timepoints` (`benches/timepoints.inc`), whose source
+  drives nothing and marks the switching edges of cycles 0, 5 and 7 and the range of the
+  break-before-make gap. Without it the solver took whole switch edges in one step and stopped
+  (`doc/notes/solver_edges.md`). `tests/test_schedule.py` fails when the time points and the
+  sequencer's schedule part.
 - Every bench loads the column with the kit blocks that are there. The 16 pixel pairs stack
   256 um of col and calln and carry it in their extraction (about 2.1 fF on col and 6.2 fF on
   calln a pair, from `signoff extract signoff/hinlog_pix2.toml`). Only the 64 um from the last

@@ -41,7 +41,7 @@ col and on calln.
 | `hinlog_ota` | single-stage folded cascode, PMOS input pair, 77 dB, 6 MHz into the column's load |
 | `hinlog_sc` | Cin and Cf (identical cap_cmim units), S1 and S2 on az, S3 on amp, S1 dummy |
 | `hinlog_nov` | break before make at the end of auto-zero: amp closes 20 to 48 ns after az opens over the rated range |
-| `hinlog_ls` | cross-coupled level shifter from 1.2 V to 3.3 V, no static current |
+| `hinlog_ls` | cross-coupled level shifter from 1.2 V to 3.3 V, thin-oxide pull-downs under hv cascodes |
 | `hinlog_bias` | cascoded copies of the 1 uA reference for the sink, the cal source and the OTA, with 1 pF on iref |
 | `hinlog_seq` | row select, auto-zero, calibration and valid, 2.048 MHz |
 
@@ -264,14 +264,19 @@ calibration level at fast_hot, and the OTA input pair (0.5 um) holds about 1 V, 
 and its drain on the folding node. Those two figures are read from the operating levels and are
 not bounded by a row.
 
-In the shifter, `ls_gate_stress` finds no hv device shorter than 0.6 um. When a shifter's input
-falls, its internal node dips below gnd and a cross-coupled PMOS holds up to 0.53 V more than
-vdd from gate to drain (4.13 V at fast_hot) for well under a nanosecond, and the dip
-forward-biases a drain junction by up to 0.44 V, on the schematic. The drawn shifter reads
-0.44 V for both at fast_hot. This is review M1, and it is open: the rows
-`ls_stress_over_vdd` (0.1 V) and `ls_junction_forward` (0.2 V) are unmet and stand in
-`signoff/pending`. A cascoded shifter and a resized one meet both on their own bench but did not
-let the whole column run through in simulation (`doc/notes/level_shifter.md`).
+In the shifter, `ls_gate_stress` finds no hv device shorter than 0.6 um. Each latch node is
+pulled down through a thin-oxide NMOS under an hv cascode whose gate is on vddl, so a falling
+input edge lands on the cascode's source, which stays below vddl - Vth, and the latch node no
+longer dips below gnd (review M1). Over the ls bench the largest hv gate voltage less vdd is
+0.048 V at fast_hot and the largest forward junction voltage 0.053 V at slow_cold, extracted
+(`signoff sim signoff/hinlog.toml ls` on commit 468bc77), and 0.048 V and 0.083 V on the
+schematic (`signoff run signoff/hinlog_schematic.toml` on commit f24ea2d), against 0.1 V and
+0.2 V. The signed-off shifter read 0.44 V for both.
+
+The thin-oxide pull-down of the side that is off leaks from vdd through its cascode. One
+shifter draws 125 pA from vdd at tt and 0.87 nA at fast_hot while static, and 15 pA and 2.5 nA
+from vddl through its input inverter (extracted, the same run), so the 67 shifters take about
+29 nW at tt.
 
 ## Power-up and reset
 

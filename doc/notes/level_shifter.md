@@ -33,7 +33,7 @@ The shifter in the column moves the input edge off the latch node.
 
 The price is leakage. The thin-oxide pull-down on the off side leaks from vdd through its
 cascode: 125 pA at tt and 0.87 nA at fast_hot for one shifter, extracted, where the hv
-pull-downs leaked 0.7 pA and 42 pA. The 67 shifters draw about 8 nA at tt (28 nW) while static.
+pull-downs leaked 0.7 pA and 42 pA. The 67 shifters draw about 8 nA at tt (29 nW) while static.
 
 ## Drawn cell
 
