@@ -31,6 +31,11 @@ xbuf_amp amp_in amp_ctl vbuf 0 sg13g2_buf_1
 xls_az vddl vdd 0 az_in az azb hinlog_ls
 xls_amp vddl vdd 0 amp_in amp ampb hinlog_ls
 
+* SWITCHING TIME POINTS
+* The line under test runs the line schedule from tline.
+.include benches/timepoints.inc
+xtimepoints hinlog_timepoints first={tline} line={64*tclk} tclk={tclk}
+
 * COLUMN
 vcol_src col_src 0 pwl(0 {vfirst} {tprev+2*tclk} {vfirst} {tprev+2*tclk+200n} {vprev}
 + {tline} {vprev} {tline+20n} {vsig} {tline+7*tclk} {vsig} {tline+7*tclk+200n} {vcal})
