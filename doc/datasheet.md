@@ -199,8 +199,8 @@ At fast_hot pd at 10 pA is 2.95 V and the column 2.04 V.
 ## Slope and temperature
 
 The slope is UT ln10 at pd (59.5 mV/dec at tt), times the follower's gain (0.85 to 0.86), times
-the closed-loop gain of the amplifier (0.97, from Cin/Cf with the inm parasitic and the OTA's
-finite gain). It is 44.0, 48.5 and 55.0 mV/dec at slow_cold, tt and fast_hot. Over 0 to 70 C at
+the closed-loop gain of the amplifier (0.97, from Cin/Cf with the OTA's inm-to-out wiring on Cf,
+see the column model). It is 44.0, 48.5 and 55.0 mV/dec at slow_cold, tt and fast_hot. Over 0 to 70 C at
 tt the model gives a least-squares temperature coefficient of 3129 ppm/C of the slope at 27 C
 (`make records` on commit e8e0ff3, `doc/model_records.md`), set by UT and close to the 3300 ppm/C of 1/T at room temperature.
 Over the 40 mismatch samples the slope's sigma is 0.13 mV/dec.
@@ -334,6 +334,15 @@ The model bench fits every parameter at each corner from block runs (pixel at DC
 without the calibration current, a select transient at 10 pA and 0.5 nA, the amplifier's two
 calibration steps and a small step, and the OTA at DC). The table gives the model bench's
 figures in the CI run of ae6fe4c, fitted on the extracted core.
+
+The effective Cin/Cf is 2.5 to 3.0% below the drawn sc cell's 0.998 because the extracted OTA
+couples 2.09 fF from inm to out, where its two Metal3 port lines run 0.41 um apart. That
+capacitance sits in parallel with Cf (75 fF), and being wiring it does not follow the MIM
+corners, which also sets the spread from 0.973 (MIM 10% large) to 0.968 (MIM 10% small).
+Deleting it alone from the extracted netlist gives 0.998 at every corner. The switches, the
+column's own settling, a later hold and other step sizes each move the gain by less than
+0.03% (doc/notes/closed_loop_gain.md, model/cds_step.sp on the extracted and schematic cells of
+commit 1b55c66).
 
 | parameter | slow_cold | tt | fast_hot |
 |---|---|---|---|
