@@ -161,10 +161,10 @@ OTA_TRACK = 0.39                # Metal2 tracks and Metal3 lines, as wide as a v
 OTA_BAR = 0.32                  # Metal1 gate bars
 OTA_CONTACT_OFFSET = 0.63       # poly contact centre beyond the end of the Activ
 
-# Metal3 lines, one x each, the pairs mirrored about the axis
+# Metal3 lines, one x each, the pairs mirrored about the axis. fold_m runs between inm and out,
+# because inm and out side by side coupled 2.1 fF, which adds to Cf and took 2.7% of the gain.
 OTA_LINE_X = {
-    "fold_p": -1.2, "fold_m": 1.2,
-    "inp": -2.0, "inm": 2.0,
+    "inp": -1.2, "inm": 1.2, "fold_p": -2.0, "fold_m": 2.0,
     "mirror": -2.8, "out": 2.8,
     "mid_p": -3.6, "mid_m": 3.6,
     "nb": -4.4, "pc": 4.8, "nc": 5.6,
