@@ -335,14 +335,23 @@ without the calibration current, a select transient at 10 pA and 0.5 nA, the amp
 calibration steps and a small step, and the OTA at DC). The table gives the model bench's
 figures in the CI run of ae6fe4c, fitted on the extracted core.
 
-The effective Cin/Cf is 2.5 to 3.0% below the drawn sc cell's 0.998 because the extracted OTA
-couples 2.09 fF from inm to out, where its two Metal3 port lines run 0.41 um apart. That
-capacitance sits in parallel with Cf (75 fF), and being wiring it does not follow the MIM
-corners, which also sets the spread from 0.973 (MIM 10% large) to 0.968 (MIM 10% small).
-Deleting it alone from the extracted netlist gives 0.998 at every corner. The switches, the
-column's own settling, a later hold and other step sizes each move the gain by less than
-0.03% (doc/notes/closed_loop_gain.md, model/cds_step.sp on the extracted and schematic cells of
-commit 1b55c66).
+The table's effective Cin/Cf is 2.5 to 3.0% below the drawn sc cell's 0.998 because the OTA of
+that run coupled 2.09 fF from inm to out, where its two Metal3 port lines ran 0.41 um apart. That
+capacitance sat in parallel with Cf (75 fF), and being wiring it did not follow the MIM corners,
+which also set the spread from 0.973 (MIM 10% large) to 0.968 (MIM 10% small). Deleting it alone
+from the extracted netlist gave 0.998 at every corner. The switches, the column's own settling,
+a later hold and other step sizes each move the gain by less than 0.03%
+(doc/notes/closed_loop_gain.md, model/cds_step.sp on the extracted and schematic cells of commit
+1b55c66).
+
+Commit caba8fa swaps the OTA's inm and fold_m lines (and inp and fold_p), so that fold_m runs
+between inm and out, and the extraction then couples 0.29 fF from inm to out. On the extracted
+cells of caba8fa the model bench (`signoff sim signoff/hinlog.toml model --corner CORNER -j 1`)
+fits Cin/Cf of 0.9945, 0.9939 and 0.9933 at slow_cold, tt and fast_hot, the transistor slope of
+the reduced column rises to 44.97, 49.68 and 56.53 mV/dec, and the slope error stays at 0.12 to
+0.22%. The table and the results above are from runs before the fix. On caba8fa the cds bench
+stopped at tt with "Timestep too small" where amp closes after auto-zero, so its rows have no
+value there until the bench marks that edge with time points (see the note).
 
 | parameter | slow_cold | tt | fast_hot |
 |---|---|---|---|
