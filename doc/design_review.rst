@@ -233,7 +233,7 @@ run that covers the case now.
        row 0, and the flow treats the strobe and the bus as false paths.
      - project rows ``trim_skew``, ``trim_capture``, ``trim_midframe`` and
        their ``gate_trim`` twins; planted fault ``trim_one_flop`` (one
-       flip-flop, 44 skew errors in the CI run of c46cefe)
+       flip-flop, 46 skew errors in the RTL testbench of commit 7f2cdef)
    * - T5
      - The verification did not aim well (a fault on the whole-column
        resp bench, noise through v(col, inm)).

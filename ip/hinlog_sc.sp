@@ -21,10 +21,10 @@ xs3 f amp out gnd sg13_hv_nmos w=1u l=0.6u
 * channel goes to inm, and a half-size dummy over-compensates.
 * The width is set between the two netlists that bound silicon. The schematic
 * keeps the kit model's full gate overlap and fringe (pre_layout=1) and reads
-* the held output high, the extraction drops them and reads it low. At 0.42 um
-* the worst of each at the three corners is about as far from zero (5.5 mV
-* schematic, -5.8 mV extracted, both fast_hot).
-xs1_dummy inm amp inm gnd sg13_hv_nmos w=0.42u l=0.6u   $ centred between schematic and extraction
+* the held output high, the extraction drops them and reads it low. At 0.45 um
+* the worst of each at the three corners is about as far from zero (2.4 mV
+* schematic at tt, -1.9 mV extracted at fast_hot).
+xs1_dummy inm amp inm gnd sg13_hv_nmos w=0.45u l=0.6u   $ centred between schematic and extraction
 * Node f needs no dummy, because the result is the charge held on inm and f is
 * driven again by out before it is read.
 .ends

@@ -451,7 +451,7 @@ def draw_hinlog_sc(layout):
     via(top, VIA4, f_x, plate_y)
 
     # SWITCHES
-    dummy = sc_switch(top, 0.42, 15.15)   # below half of s1, see the comment in ip/hinlog_sc.sp
+    dummy = sc_switch(top, 0.45, 15.15)   # below half of s1, see the comment in ip/hinlog_sc.sp
     s1 = sc_switch(top, 1.0, 17.45)
     s3 = sc_switch(top, 1.0, 20.4)
     s2 = sc_switch(top, 1.0, 22.8)
