@@ -275,7 +275,7 @@ run that covers the case now.
      - The charge-sensitive rows are judged on both: they live in
        ``benches/charge_rows.toml``, included by ``signoff/hinlog.toml``
        (extracted) and ``signoff/hinlog_schematic.toml`` (schematics, short
-       benches of ``benches/short_benches.toml``). S1's dummy is 0.42 um,
+       benches of ``benches/short_benches.toml``). S1's dummy is 0.45 um,
        which centres ``cds_error`` between the two.
      - ``kick_pd``, ``kick_drift_500p``, ``kick_drift_300p``,
        ``cds_error``, ``openloop_corners``, ``ls_stress_over_vdd`` and

@@ -124,9 +124,10 @@ bracket silicon, because an extracted MOS loses part of its gate overlap and fri
 which the kit's extraction does not restore, so the extraction reads them low. The schematic,
 which keeps the model's whole estimate and none of the wiring loads, reads them high. CI judges
 them on both (`signoff/hinlog_schematic.toml`, `doc/notes/kick_extracted.md`). With S1's dummy
-at 0.42 um, centred between the two after the table above was made, `cds_error` is 4.13 to 5.50
-mV on the schematic and -4.94 to -5.81 mV extracted (`signoff run signoff/hinlog_schematic.toml`
-and `signoff sim signoff/hinlog.toml cds`, commit 2193cec).
+at 0.45 um, centred between the two, the held-output offset (`cds_error`) is 2.16 to 2.36 mV on
+the schematic and -1.04 to -1.93 mV extracted (`signoff sim signoff/hinlog.toml cds`, with and
+without `--schematic`, on the circuits of commit 281711d, `doc/notes/amplifier.md`), so
+silicon's offset lies within about 2.5 mV of zero.
 
 Each level shifter pulls its latch down through a thin-oxide NMOS under an hv cascode whose
 gate is on vddl, so a falling input edge lands on the cascode's source and no longer kicks a

@@ -180,10 +180,10 @@ The charge-sensitive rows (kicks, open loop, held-output offset and the shifter'
 bracket silicon, because an extracted MOS loses part of its gate overlap and fringe capacitance,
 which the kit's extraction does not restore, so the extraction reads them low. The schematic,
 which keeps the model's whole estimate and none of the wiring loads, reads them high. With S1's
-dummy at 0.42 um, centred between the two after the table above was made, the held-output offset
-(`cds_error`) is 4.13 to 5.50 mV on the schematic and -4.94 to -5.81 mV extracted (`signoff run
-signoff/hinlog_schematic.toml` and `signoff sim signoff/hinlog.toml cds`, commit 2193cec), so
-silicon's offset lies within about 6 mV of zero.
+dummy at 0.45 um, centred between the two, the held-output offset (`cds_error`) is 2.16 to 2.36
+mV on the schematic and -1.04 to -1.93 mV extracted (`signoff sim signoff/hinlog.toml cds`, with
+and without `--schematic`, on the circuits of commit 281711d, `doc/notes/amplifier.md`), so
+silicon's offset lies within about 2.5 mV of zero.
 
 The sections below take their figures from the CI run of ae6fe4c, in which the OTA, the
 switched-capacitor network and the pixel pair were extracted and the other cells schematic,

@@ -86,6 +86,22 @@ figures at 0.42 um come from `signoff run signoff/hinlog_schematic.toml` (schema
 `signoff sim signoff/hinlog.toml BENCH --corner X` after `make layout` (extracted), both on
 commit 2193cec. The sweep's 0.42 um row equals them.
 
+The OTA's line swap (`doc/notes/closed_loop_gain.md`) took 2.1 fF off Cf in the extraction, so
+the held output no longer loses 2.7% of the 260 mV calibration step, and the extracted figure
+rose by about 6 mV (0.13 to 0.50 mV at 0.42 um). The schematic does not see that wire. With the
+cascoded level shifter in the column we swept again:
+
+| dummy (um) | schematic slow_cold | tt | fast_hot | extracted slow_cold | tt | fast_hot |
+|---|---|---|---|---|---|---|
+| 0.44 | 2.68 | 3.06 | 3.13 | -0.65 | -0.67 | -1.12 |
+| 0.45 | 2.19 | 2.36 | 2.16 | -1.04 | -1.24 | -1.93 |
+| 0.46 | 1.69 | 1.66 | 1.21 | -1.43 | -1.81 | -2.74 |
+
+The dummy is now 0.45 um (2.36 mV against -1.93 mV), so silicon's offset lies within about
+2.5 mV of zero at the three corners. These runs are `signoff sim signoff/hinlog.toml cds --corner
+X`, with `--schematic` and without it, on copies of commit 6f21a9b with the width edited in both
+files. `signoff run signoff/hinlog_sc.toml` passes at 0.45 um (commit 281711d).
+
 ## Operating point of the amplify loop in stab
 
 In the amplify state inm has no DC path. A 1 Tohm resistor from inm to the OTA
