@@ -208,19 +208,24 @@ module hinlog_seq_tb;
         end
     endtask
 
-    // The strobe rises before the coming edge and is held for exactly three clocks, and
-    // the bus is released exactly one clock after it falls, the least the system guarantees.
-    task automatic load(input int steps);
+    // The strobe rises rise ns after the call and is held width ns, and the bus is
+    // released exactly one clock after it falls, the least the system guarantees.
+    task automatic strobe(input int steps, input real rise, input real width);
         loaded = unit_code(steps);
         loaded_steps = steps;
         fork
             begin
                 trim = 6'(steps);
-                #(PERIOD / 4.0) trim_load = 1'b1;
-                #(3.0 * PERIOD) trim_load = 1'b0;
+                #(rise) trim_load = 1'b1;
+                #(width) trim_load = 1'b0;
                 #(PERIOD) trim = ~6'(steps);
             end
         join_none
+    endtask
+
+    // A strobe that rises before the coming edge and is held for exactly three clocks.
+    task automatic load(input int steps);
+        strobe(steps, PERIOD / 4.0, 3.0 * PERIOD);
     endtask
 
     // The strobe rises 1 ns before the coming edge and the first flip-flop takes it a
@@ -228,16 +233,7 @@ module hinlog_seq_tb;
     // delivering the strobe to the pin 1 ns after the edge. The bus is then taken 1 ns
     // after the strobe falls, so a bus released as the strobe falls would be taken.
     task automatic late_load(input int steps);
-        loaded = unit_code(steps);
-        loaded_steps = steps;
-        fork
-            begin
-                trim = 6'(steps);
-                #(PERIOD / 2.0 + 1.0) trim_load = 1'b1;
-                #(3.0 * PERIOD - 2.0) trim_load = 1'b0;
-                #(PERIOD) trim = ~6'(steps);
-            end
-        join_none
+        strobe(steps, PERIOD / 2.0 + 1.0, 3.0 * PERIOD - 2.0);
     endtask
 
     // The strobe, if any, rises 40 ns before the coming edge. The bus returns to the
