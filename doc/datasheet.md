@@ -392,27 +392,27 @@ e8e0ff3, `doc/model_records.md`): the slope from 0 to 70 C, a frame of 32 rows a
 
 Each block's shortest bench, kick, recover and the whole-column benches resp and power also ran
 outside CI at ten crossings of the rated range (`make crossings`, `doc/crossings.md`, generated
-on commit c46cefe with every leaf cell extracted), and five mismatch samples of the fpn bench ran
-at fs, 3.6 V, 70 C. Of the 100 runs two stopped, both resp with "Timestep too small" on iref: at
-ss, 3.0 V, 0 C, passives bcs, at the first calibration edge, and at fs, 3.0 V, 0 C, in row 3, so
-those crossings have no slope, span or linearity. The two rows of review M1 are missed at every
-crossing, as at the corners. Every other figure held its row's limit. The extremes were:
+on commit 3d8a41b with every leaf cell extracted), and five mismatch samples of the fpn bench ran
+at fs, 3.6 V, 70 C. All 100 runs ran through, and every figure held its row's limit, the two
+rows of review M1 included. The extremes were:
 
 | crossing | slope (mV/dec) | span (mV) | out after cal (ns) | recovery (us) | kick (mV) | gap (ns) | power (uW) | ls delay (ns) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 3.0 V, 0 C, passives bcs | stopped | stopped | 371 | 326 | 1.20 | 30.0 | 36.7 | 2.47 |
-| ff, 3.0 V, 70 C, passives wcs | 54.8 | 164 | 501 | 442 | 1.51 | 39.7 | 36.6 | 2.28 |
-| ff, 3.6 V, 0 C, passives bcs | 44.5 | 133 | 374 | 344 | 1.19 | 20.1 | 44.2 | 1.45 |
-| ss, 3.0 V, 70 C, passives wcs | 54.5 | 163 | 504 | 420 | 1.50 | 47.8 | 36.5 | 2.95 |
-| ss, 3.6 V, 70 C | 54.9 | 164 | 487 | 420 | 1.47 | 34.0 | 44.2 | 2.55 |
-| sf, 3.0 V, 0 C | 44.0 | 132 | 388 | 330 | 1.21 | 30.6 | 36.5 | 2.11 |
-| fs, 3.0 V, 0 C | stopped | stopped | 388 | 339 | 1.21 | 30.7 | 36.5 | 2.16 |
-| sf, 3.6 V, 0 C | 44.4 | 133 | 395 | 331 | 1.17 | 24.5 | 44.0 | 1.85 |
-| sf, 3.6 V, 70 C | 55.0 | 164 | 485 | 425 | 1.47 | 31.4 | 44.2 | 2.20 |
-| fs, 3.6 V, 70 C | 55.1 | 165 | 486 | 436 | 1.48 | 31.1 | 44.2 | 2.23 |
+| ss, 3.0 V, 0 C, passives bcs | 44.9 | 134 | 377 | 326 | 1.20 | 31.1 | 36.9 | 3.77 |
+| ff, 3.0 V, 70 C, passives wcs | 56.0 | 167 | 509 | 442 | 1.51 | 40.9 | 37.1 | 3.56 |
+| ff, 3.6 V, 0 C, passives bcs | 45.6 | 136 | 380 | 344 | 1.19 | 20.9 | 44.7 | 2.25 |
+| ss, 3.0 V, 70 C, passives wcs | 55.6 | 166 | 512 | 420 | 1.50 | 49.1 | 36.8 | 4.46 |
+| ss, 3.6 V, 70 C | 56.2 | 168 | 496 | 420 | 1.47 | 35.2 | 44.7 | 4.17 |
+| sf, 3.0 V, 0 C | 45.0 | 135 | 394 | 330 | 1.21 | 31.5 | 36.8 | 3.36 |
+| fs, 3.0 V, 0 C | 45.2 | 135 | 394 | 339 | 1.21 | 31.6 | 36.8 | 3.21 |
+| sf, 3.6 V, 0 C | 45.4 | 136 | 403 | 331 | 1.17 | 25.4 | 44.6 | 3.31 |
+| sf, 3.6 V, 70 C | 56.3 | 168 | 494 | 425 | 1.47 | 32.6 | 44.8 | 3.77 |
+| fs, 3.6 V, 70 C | 56.5 | 169 | 494 | 436 | 1.48 | 32.3 | 44.8 | 3.50 |
 
-vddl was 1.32 V at ff, 3.6 V, 0 C and 1.08 V at every other crossing. The open-loop excursion
-over the five mismatch samples at fs, 3.6 V, 70 C was 51.3 to 52.5 mV (limit 150 mV).
+vddl was 1.32 V at ff, 3.6 V, 0 C and 1.08 V at every other crossing. At sf, 3.6 V, 0 C with
+vddl at 1.08 V, where the shifter's pull-downs fight its loads hardest, its delay is 3.31 ns
+(limit 20 ns). The open-loop excursion
+over the five mismatch samples at fs, 3.6 V, 70 C was 51.5 to 54.0 mV (limit 150 mV).
 
 ## Drawn cells
 
