@@ -14,10 +14,10 @@ module hinlog_col #(
     parameter real SF_GAIN   = 0.85606,       // follower gain at PD0
     parameter real SF_CURV   = -1.48e-3,      // 1/V, follower's second-order term
     parameter real ICAL      = 100.69e-9,     // A
-    parameter real CIN_CF    = 0.97091,       // Cin/Cf, 2.7% low from the OTA's 2.1 fF inm-out wire; 0.99394 since caba8fa parts the lines
+    parameter real CIN_CF    = 0.99394,       // Cin/Cf with the wiring on inm; 0.971 while the OTA's inm and out lines ran side by side
     parameter real A0        = 6868.0,        // OTA DC gain
-    parameter real OFFSET    = 6.592e-3,      // V, held-output offset from switch injection
-    parameter real TAU_AMP   = 48.43e-9,      // s, closed-loop settling
+    parameter real OFFSET    = 0.410e-3,      // V, held-output offset from switch injection
+    parameter real TAU_AMP   = 49.34e-9,      // s, closed-loop settling
     parameter real STEP_NS   = 5.0            // ns, amplifier update step
 ) (
     input  logic [31:0] sel,

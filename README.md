@@ -51,38 +51,37 @@ fast_hot (ff, 3.6 V, 70 C, passives bcs). Each figure is the worst over the corn
 fixed-seed mismatch samples at slow_cold, that is, the one nearest its limit, with where it
 occurred and its margin to that limit.
 
-- Extracted: `bash .ci/run` on commit c46cefe in a fresh clone with an empty HOME, on an 8-core
-  machine (2026-12-23). Every leaf cell, the level shifter included, is simulated from its
-  capacitance-only extraction, and the column wire outside the drawn cells is a 7 fF estimate on
-  col and on calln. `signoff/hinlog.toml` ends in SIGNOFF OPEN, because the two rows of review
-  M1 are unmet and the unbuilt parts of the slope trim stand in `signoff/pending`; the eight
-  configurations of the drawn cells end in SIGNOFF PASS.
+- Extracted: `bash .ci/run` on commit f20e3a1 in a fresh clone with an empty HOME, on an 8-core
+  machine (2026-12-23). Every leaf cell is simulated from its capacitance-only extraction, and
+  the column wire outside the drawn cells is a 7 fF estimate on col and on calln. Every
+  configuration, `signoff/hinlog.toml` included, ends in SIGNOFF PASS; `signoff/pending` holds
+  only the unbuilt parts of the slope trim.
 - Schematic: `signoff sim signoff/hinlog.toml` with every transistor bench and `--schematic` on
-  commit 29e5f10, whose transistor circuits are the same (frame then ran at a relative tolerance
-  of 1e-3).
+  the circuits of commit f20e3a1, and the charge-sensitive rows from
+  `signoff/hinlog_schematic.toml` in the same CI run.
 - Kit: IHP SG13G2 open PDK 0.3.0 as installed under `$PDK_ROOT`, ngspice 45, signoff 1.6c.
 
 | row | limit | schematic | extracted | margin | unit |
 |---|---|---|---|---|---|
-| slope | 35 to 65 | 56.5 (fast_hot) | 44.0 (slow_cold) | 8.98 | mV/dec |
-| linearity | at most 12 | 0.62 (tt) | 0.711 (tt) | 11.3 | mV |
-| span | 105 to 195 | 169 (fast_hot) | 132 (slow_cold) | 26.6 | mV |
-| frame, 32 rows at tt | at most 12 | 0.772 | 0.941 | 11.1 | mV |
-| fpn_10p, sigma | at most 4 | 0.638 (slow_cold) | 0.463 (slow_cold) | 3.54 | mV |
-| fpn_1n, sigma | at most 4 | 0.535 (slow_cold) | 0.399 (slow_cold) | 3.60 | mV |
-| fpn_10n, sigma | at most 4 | 0.474 (slow_cold) | 0.347 (slow_cold) | 3.65 | mV |
-| fpn_raw, sigma before correction | reported | 13.3 (slow_cold) | 12.8 (slow_cold) |  | mV |
-| col_headroom at 110 nA | at least 400 | 1021 (sample 24) | 1023 (sample 38) | 623 | mV |
-| sink_saturated | at least 0 | 816 (sample 24) | 819 (sample 30) | 819 | mV |
-| settle_col_select | at most 1000 | 95.9 (fast_hot) | 97.4 (fast_hot) | 903 | ns |
-| settle_col_cal | at most 1000 | 262 (fast_hot) | 342 (fast_hot) | 658 | ns |
-| settle_out_select | at most 1000 | 126 (fast_hot) | 131 (fast_hot) | 869 | ns |
-| settle_out_cal | at most 1000 | 393 (fast_hot) | 458 (fast_hot) | 542 | ns |
+| slope | 35 to 65 | 56.5 (fast_hot) | 56.5 (fast_hot) | 8.52 | mV/dec |
+| linearity | at most 12 | 0.611 (tt) | 0.749 (tt) | 11.3 | mV |
+| span | 105 to 195 | 169 (fast_hot) | 169 (fast_hot) | 26.3 | mV |
+| frame, 32 rows at tt | at most 12 | stopped | 0.947 | 11.1 | mV |
+| fpn_10p, sigma | at most 4 | 0.696 (slow_cold) | 0.62 (slow_cold) | 3.38 | mV |
+| fpn_1n, sigma | at most 4 | 0.569 (slow_cold) | 0.472 (slow_cold) | 3.53 | mV |
+| fpn_10n, sigma | at most 4 | 0.489 (slow_cold) | 0.42 (slow_cold) | 3.58 | mV |
+| fpn_raw, sigma before correction | reported | 13.1 (slow_cold) | 11.8 (slow_cold) |  | mV |
+| col_headroom at 110 nA | at least 400 | 1020 (sample 16) | 1023 (sample 19) | 623 | mV |
+| sink_saturated | at least 0 | 814 (sample 16) | 821 (sample 11) | 821 | mV |
+| settle_col_select | at most 1000 | 95.1 (fast_hot) | 98 (fast_hot) | 902 | ns |
+| settle_col_cal | at most 1000 | 264 (fast_hot) | 345 (fast_hot) | 655 | ns |
+| settle_out_select | at most 1000 | 123 (fast_hot) | 131 (fast_hot) | 869 | ns |
+| settle_out_cal | at most 1000 | 395 (fast_hot) | 466 (fast_hot) | 534 | ns |
 | recovery at 10 pA | at most 1000 | 431 (fast_hot) | 442 (fast_hot) | 558 | us |
-| power at tt | at most 60 | 40.3 | 40.3 | 19.7 | uW |
-| stability, auto-zero loop | at least 60 | 77.6 (fast_hot) | 76.5 (fast_hot) | 16.5 | deg |
-| noise at 10 pA, estimate (stretch) | at most 1 | 0.478 (fast_hot) | 0.46 (fast_hot) | 0.54 | mV rms |
-| model_slope, model against transistors | at most 3 |  | 0.217 (fast_hot) | 2.78 | % |
+| power at tt | at most 60 | 40.6 | 40.6 | 19.4 | uW |
+| stability, auto-zero loop | at least 60 | 77.6 (fast_hot) | 76.6 (fast_hot) | 16.6 | deg |
+| noise at 10 pA, estimate (stretch) | at most 1 | 0.478 (fast_hot) | 0.463 (fast_hot) | 0.537 | mV rms |
+| model_slope, model against transistors | at most 3 |  | 0.216 (fast_hot) | 2.78 | % |
 | seq_bench, model and RTL | 0 |  | 0 |  | errors |
 | seq_reset, RTL | 0 |  | 0 |  | outputs |
 | seq_route, routed netlist | 0 |  | 0 |  | violations |
@@ -94,30 +93,30 @@ occurred and its margin to that limit.
 | row | limit | schematic | extracted | unit | what it bounds |
 |---|---|---|---|---|---|
 | kick_pd | at most 4 | 2.42 (fast_hot) | 1.49 (fast_hot) | mV | select kick on pd |
-| kick_drift_500p | at most 2 | 0.553 (fast_hot) | 0.11 (fast_hot) | mV | column drift after select |
+| kick_drift_500p | at most 2 | 0.554 (fast_hot) | 0.11 (fast_hot) | mV | column drift after select |
 | kick_drift_300p | at most 2 | 0.409 (fast_hot) | 0.238 (fast_hot) | mV | column drift after select |
-| openloop_corners | at most 150 | 68.2 (fast_hot) | 51.6 (fast_hot) | mV | out during the break before make |
-| openloop_samples | at most 150 | 62.2 (sample 1) | 41.7 (sample 12) | mV | the same over the 40 samples |
-| hold_droop | at most 1 | 0.004 (fast_hot) | 0.015 (fast_hot) | mV | held output from cycle 15 to cycle 63 |
-| slope_spread, sigma (stretch) | reported | 0.116 (slow_cold) | 0.0976 (slow_cold) | mV/dec | slope over the 40 samples |
-| nov_gap | 10 to 100 | 26.7 (fast_hot) | 25.9 (fast_hot) | ns | break before make |
-| ls_delay | at most 20 | 2.25 (slow_cold) | 2.47 (slow_cold) | ns | level shifter |
-| ls_swing | at least 99 | 100 (tt) | 100 (tt) | % of vdd | level shifter |
+| openloop_corners | at most 150 | 71.2 (fast_hot) | 54.6 (fast_hot) | mV | out during the break before make |
+| openloop_samples | at most 150 | 61.9 (sample 4) | 43.3 (sample 26) | mV | the same over the 40 samples |
+| hold_droop | at most 1 | 0.005 (fast_hot) | 0.018 (fast_hot) | mV | held output from cycle 15 to cycle 63 |
+| slope_spread, sigma (stretch) | reported | 0.107 (slow_cold) | 0.119 (slow_cold) | mV/dec | slope over the 40 samples |
+| nov_gap | 10 to 100 | 28 (fast_hot) | 27.1 (fast_hot) | ns | break before make |
+| ls_delay | at most 20 | 3.66 (slow_cold) | 3.77 (slow_cold) | ns | level shifter |
+| ls_swing | at least 99 | 100 (fast_hot) | 100 (fast_hot) | % of vdd | level shifter |
 | ls_gate_stress, fast_hot | at most 1.5 | 0 (fast_hot) | 0 (fast_hot) | V | hv devices under 0.6 um in the shifter (there are none) |
-| ls_stress_over_vdd | at most 0.1 | 0.532 (fast_hot) | 0.437 (fast_hot) | V | largest hv gate voltage of the shifter less vdd (unmet, pending) |
-| ls_junction_forward | at most 0.2 | 0.441 (tt) | 0.437 (fast_hot) | V | largest forward junction voltage of the shifter (unmet, pending) |
+| ls_stress_over_vdd | at most 0.1 | 0.0485 (fast_hot) | 0.0483 (fast_hot) | V | largest hv gate voltage of the shifter less vdd |
+| ls_junction_forward | at most 0.2 | 0.0835 (slow_cold) | 0.0531 (slow_cold) | V | largest forward junction voltage of the shifter |
 | pix_slope_pd | 50 to 72 | 54.3 (slow_cold) | 54.3 (slow_cold) | mV/dec | pixel at DC |
 | pix_load_ic | at most 0.1 | 0.0423 (slow_cold) | 0.0423 (slow_cold) |  | pixel load at 110 nA |
 | sink_current | 0.95 to 1.05 | 0.984 (slow_cold) | 0.984 (slow_cold) | uA | bias copy |
 | cal_current | 90 to 110 | 102 (fast_hot) | 102 (fast_hot) | nA | bias copy |
 | ota_current | 6 to 9 | 8.09 (fast_hot) | 8.09 (fast_hot) | uA | bias copy |
-| cds_error | -15 to 15 | 12.3 (fast_hot) | -2.27 (slow_cold) | mV | held-output offset |
-| stability_amp | at least 60 | 86.3 (fast_hot) | 87.5 (fast_hot) | deg | amplify loop |
+| cds_error | -15 to 15 | 2.36 (tt) | -1.93 (fast_hot) | mV | held-output offset |
+| stability_amp | at least 60 | 86.3 (fast_hot) | 86 (fast_hot) | deg | amplify loop |
 | model_ical | 90 to 110 |  | 102 (fast_hot) | nA | calibration current as the model bench fits it |
 | seq_schedule | 0 |  | 0 |  | sequencer outputs against the line schedule |
-| gate_schedule, gate_reset, gate_bench | 0 | | 0, 0, 0 | | both testbenches on the routed netlist |
-| trim_reset, trim_capture, trim_midframe, trim_skew, trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the slope-trim code in the sequencer's testbench |
-| gate_trim_reset, gate_trim_capture, gate_trim_midframe, gate_trim_skew, gate_trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the same on the routed netlist |
+| gate_schedule, gate_reset, gate_bench | 0 |  | 0, 0, 0 |  | both testbenches on the routed netlist |
+| trim_reset, trim_capture, trim_midframe, trim_skew, trim_clamp | 0 |  | 0, 0, 0, 0, 0 |  | the slope-trim code in the sequencer's testbench |
+| gate_trim_reset, gate_trim_capture, gate_trim_midframe, gate_trim_skew, gate_trim_clamp | 0 |  | 0, 0, 0, 0, 0 |  | the same on the routed netlist |
 
 The charge-sensitive rows (kicks, open loop, held-output offset and the shifter's stress)
 bracket silicon, because an extracted MOS loses part of its gate overlap and fringe capacitance,
@@ -147,7 +146,7 @@ match and a row simulated on the extraction at the three corners):
 | hinlog_cal | 42.6 x 15.6 | current 100.1 to 102.2 nA | 90 to 110 nA |
 | hinlog_bias | 36.4 x 67.8 | NMOS copy 0.984 to 1.001 uA, PMOS copy 1.001 to 1.008 uA | 0.95 to 1.05 uA each |
 | hinlog_nov | 22.0 x 12.1 | gap 28.8 to 37.5 ns | 10 to 100 ns |
-| hinlog_ls | 6.8 x 22.9 | delay 1.79 to 2.47 ns | at most 20 ns |
+| hinlog_ls | 6.8 x 22.0 | delay 2.84 to 3.77 ns | at most 20 ns |
 
 ![drawn cells](doc/hinlog_cells.png)
 
@@ -165,8 +164,8 @@ calibration gate on cala's track (`tests/faults/cal_gate_track.patch`) by LVS in
 `signoff/hinlog_pix2.toml`, and the sink's current unit drawn at the cascode's length of 1 um
 (`tests/faults/sink_unit_length.patch`) by LVS in `signoff/hinlog_sink.toml`.
 
-The frame at tt, held output against photocurrent (extracted core, frame bench of the CI run
-of ae6fe4c):
+The frame at tt, held output against photocurrent (every cell extracted, frame bench of the CI
+run of f20e3a1):
 
 ![frame at tt](doc/frame_tt.png)
 
@@ -263,15 +262,16 @@ and the short benches (kick, cds, settle and ls) from `benches/short_benches.tom
 
 ## CI time
 
-`bash .ci/run` on commit c46cefe, the run of the results above, in a fresh clone with an
-empty HOME on an 8-core machine, took 19.0 minutes of wall time and 87.6 core-minutes (user and
-system time of the whole `.ci/run`, from `/usr/bin/time`), within the aim of 30 minutes; another
-job used up to three cores during its first eight minutes. The main configuration's rows took
-867 s of that, most of it the single frame run at tt (about 15 minutes on one core at a relative
-tolerance of 1e-4), its four faults 175 s, and the eight configurations of the drawn cells well
-under a minute each. The run of c114f5f, with frame at 1e-3 and the shifter from its schematic,
-took 12.3 minutes and 70.7 core-minutes.
+`bash .ci/run` on commit f20e3a1, the run of the results above, in a fresh clone with an empty
+HOME on an 8-core machine with nothing else running, took 24.9 minutes of wall time and 124.8
+core-minutes (user and system time of the whole `.ci/run`, from `/usr/bin/time`). The main
+configuration's rows took 1000 s of that, the length of the single frame run at tt (16.7
+minutes on one core at a relative tolerance of 1e-3), its four faults 282 s, and the other ten
+configurations, `signoff/hinlog_schematic.toml` the longest at about 3 minutes, the rest.
 
-An earlier run on 2 cores (`.ci/run` pinned with `taskset -c 0,1`, clean clone of commit
-0a23d95, empty HOME, 2026-12-23), with only the core drawn, took 31.4 minutes of wall time and
-58.5 core-minutes. At the 87.6 core-minutes above, 2 cores need about 45 minutes of CI's 120.
+That is above the aim of about 100 core-minutes. Single runs of this session on the same
+machine put the largest shares at about 46 core-minutes for the 40 fpn samples, 21 for resp at
+the three corners (14 of them at slow_cold), 17 for frame and 9 each for power and the model
+bench. The run of 1b55c66, with the signed-off shifter, no time points and frame at 1e-4,
+took 96.4 core-minutes. On 2 cores the 124.8 core-minutes would take about 65 minutes of CI's
+120, with frame running beside the rest. That is an estimate, since no 2-core run was made.

@@ -105,41 +105,41 @@ fast_hot (ff, 3.6 V, 70 C, passives bcs). Each figure is the worst over the corn
 fixed-seed mismatch samples at slow_cold, that is, the one nearest its limit, with where it
 occurred and its margin to that limit.
 
-- Extracted: `bash .ci/run` on commit c46cefe in a fresh clone with an empty HOME, on an 8-core
-  machine (2026-12-23). Every leaf cell, the level shifter included, is simulated from its
-  capacitance-only extraction, and the column wire outside the drawn cells is a 7 fF estimate on
-  col and on calln. `signoff/hinlog.toml` ends in SIGNOFF OPEN, because the two rows of review
-  M1 are unmet and the unbuilt parts of the slope trim stand in `signoff/pending`; the eight
-  configurations of the drawn cells end in SIGNOFF PASS.
+- Extracted: `bash .ci/run` on commit f20e3a1 in a fresh clone with an empty HOME, on an 8-core
+  machine (2026-12-23). Every leaf cell is simulated from its capacitance-only extraction, and
+  the column wire outside the drawn cells is a 7 fF estimate on col and on calln. Every
+  configuration, `signoff/hinlog.toml` included, ends in SIGNOFF PASS; `signoff/pending` holds
+  only the unbuilt parts of the slope trim.
 - Schematic: `signoff sim signoff/hinlog.toml` with every transistor bench and `--schematic` on
-  commit 29e5f10, whose transistor circuits are the same (frame then ran at a relative tolerance
-  of 1e-3).
+  the circuits of commit f20e3a1, and the charge-sensitive rows from
+  `signoff/hinlog_schematic.toml` in the same CI run.
 - Kit: IHP SG13G2 open PDK 0.3.0 as installed under `$PDK_ROOT`, ngspice 45, signoff 1.6c.
-- Plots: `make datasheet-plots` (`benches/plot_datasheet.py`) from the folder of the CI run of
-  ae6fe4c and from `make records`; the records come from the model with parameters fitted on
-  the extracted core of that run.
+- Plots: the held output, the fixed-pattern noise and the settling come from
+  `benches/plot_datasheet.py` on the folder of the CI run of f20e3a1. The slope against
+  temperature and the recovery plot come from `make records` on commit e8e0ff3, whose model was
+  fitted on the extracted core of the CI run of ae6fe4c, and were not made again.
 
 | row | limit | schematic | extracted | margin | unit |
 |---|---|---|---|---|---|
-| slope | 35 to 65 | 56.5 (fast_hot) | 44.0 (slow_cold) | 8.98 | mV/dec |
-| linearity | at most 12 | 0.62 (tt) | 0.711 (tt) | 11.3 | mV |
-| span | 105 to 195 | 169 (fast_hot) | 132 (slow_cold) | 26.6 | mV |
-| frame, 32 rows at tt | at most 12 | 0.772 | 0.941 | 11.1 | mV |
-| fpn_10p, sigma | at most 4 | 0.638 (slow_cold) | 0.463 (slow_cold) | 3.54 | mV |
-| fpn_1n, sigma | at most 4 | 0.535 (slow_cold) | 0.399 (slow_cold) | 3.60 | mV |
-| fpn_10n, sigma | at most 4 | 0.474 (slow_cold) | 0.347 (slow_cold) | 3.65 | mV |
-| fpn_raw, sigma before correction | reported | 13.3 (slow_cold) | 12.8 (slow_cold) |  | mV |
-| col_headroom at 110 nA | at least 400 | 1021 (sample 24) | 1023 (sample 38) | 623 | mV |
-| sink_saturated | at least 0 | 816 (sample 24) | 819 (sample 30) | 819 | mV |
-| settle_col_select | at most 1000 | 95.9 (fast_hot) | 97.4 (fast_hot) | 903 | ns |
-| settle_col_cal | at most 1000 | 262 (fast_hot) | 342 (fast_hot) | 658 | ns |
-| settle_out_select | at most 1000 | 126 (fast_hot) | 131 (fast_hot) | 869 | ns |
-| settle_out_cal | at most 1000 | 393 (fast_hot) | 458 (fast_hot) | 542 | ns |
+| slope | 35 to 65 | 56.5 (fast_hot) | 56.5 (fast_hot) | 8.52 | mV/dec |
+| linearity | at most 12 | 0.611 (tt) | 0.749 (tt) | 11.3 | mV |
+| span | 105 to 195 | 169 (fast_hot) | 169 (fast_hot) | 26.3 | mV |
+| frame, 32 rows at tt | at most 12 | stopped | 0.947 | 11.1 | mV |
+| fpn_10p, sigma | at most 4 | 0.696 (slow_cold) | 0.62 (slow_cold) | 3.38 | mV |
+| fpn_1n, sigma | at most 4 | 0.569 (slow_cold) | 0.472 (slow_cold) | 3.53 | mV |
+| fpn_10n, sigma | at most 4 | 0.489 (slow_cold) | 0.42 (slow_cold) | 3.58 | mV |
+| fpn_raw, sigma before correction | reported | 13.1 (slow_cold) | 11.8 (slow_cold) |  | mV |
+| col_headroom at 110 nA | at least 400 | 1020 (sample 16) | 1023 (sample 19) | 623 | mV |
+| sink_saturated | at least 0 | 814 (sample 16) | 821 (sample 11) | 821 | mV |
+| settle_col_select | at most 1000 | 95.1 (fast_hot) | 98 (fast_hot) | 902 | ns |
+| settle_col_cal | at most 1000 | 264 (fast_hot) | 345 (fast_hot) | 655 | ns |
+| settle_out_select | at most 1000 | 123 (fast_hot) | 131 (fast_hot) | 869 | ns |
+| settle_out_cal | at most 1000 | 395 (fast_hot) | 466 (fast_hot) | 534 | ns |
 | recovery at 10 pA | at most 1000 | 431 (fast_hot) | 442 (fast_hot) | 558 | us |
-| power at tt | at most 60 | 40.3 | 40.3 | 19.7 | uW |
-| stability, auto-zero loop | at least 60 | 77.6 (fast_hot) | 76.5 (fast_hot) | 16.5 | deg |
-| noise at 10 pA, estimate (stretch) | at most 1 | 0.478 (fast_hot) | 0.46 (fast_hot) | 0.54 | mV rms |
-| model_slope, model against transistors | at most 3 |  | 0.217 (fast_hot) | 2.78 | % |
+| power at tt | at most 60 | 40.6 | 40.6 | 19.4 | uW |
+| stability, auto-zero loop | at least 60 | 77.6 (fast_hot) | 76.6 (fast_hot) | 16.6 | deg |
+| noise at 10 pA, estimate (stretch) | at most 1 | 0.478 (fast_hot) | 0.463 (fast_hot) | 0.537 | mV rms |
+| model_slope, model against transistors | at most 3 |  | 0.216 (fast_hot) | 2.78 | % |
 | seq_bench, model and RTL | 0 |  | 0 |  | errors |
 | seq_reset, RTL | 0 |  | 0 |  | outputs |
 | seq_route, routed netlist | 0 |  | 0 |  | violations |
@@ -151,30 +151,30 @@ occurred and its margin to that limit.
 | row | limit | schematic | extracted | unit | what it bounds |
 |---|---|---|---|---|---|
 | kick_pd | at most 4 | 2.42 (fast_hot) | 1.49 (fast_hot) | mV | select kick on pd |
-| kick_drift_500p | at most 2 | 0.553 (fast_hot) | 0.11 (fast_hot) | mV | column drift after select |
+| kick_drift_500p | at most 2 | 0.554 (fast_hot) | 0.11 (fast_hot) | mV | column drift after select |
 | kick_drift_300p | at most 2 | 0.409 (fast_hot) | 0.238 (fast_hot) | mV | column drift after select |
-| openloop_corners | at most 150 | 68.2 (fast_hot) | 51.6 (fast_hot) | mV | out during the break before make |
-| openloop_samples | at most 150 | 62.2 (sample 1) | 41.7 (sample 12) | mV | the same over the 40 samples |
-| hold_droop | at most 1 | 0.004 (fast_hot) | 0.015 (fast_hot) | mV | held output from cycle 15 to cycle 63 |
-| slope_spread, sigma (stretch) | reported | 0.116 (slow_cold) | 0.0976 (slow_cold) | mV/dec | slope over the 40 samples |
-| nov_gap | 10 to 100 | 26.7 (fast_hot) | 25.9 (fast_hot) | ns | break before make |
-| ls_delay | at most 20 | 2.25 (slow_cold) | 2.47 (slow_cold) | ns | level shifter |
-| ls_swing | at least 99 | 100 (tt) | 100 (tt) | % of vdd | level shifter |
+| openloop_corners | at most 150 | 71.2 (fast_hot) | 54.6 (fast_hot) | mV | out during the break before make |
+| openloop_samples | at most 150 | 61.9 (sample 4) | 43.3 (sample 26) | mV | the same over the 40 samples |
+| hold_droop | at most 1 | 0.005 (fast_hot) | 0.018 (fast_hot) | mV | held output from cycle 15 to cycle 63 |
+| slope_spread, sigma (stretch) | reported | 0.107 (slow_cold) | 0.119 (slow_cold) | mV/dec | slope over the 40 samples |
+| nov_gap | 10 to 100 | 28 (fast_hot) | 27.1 (fast_hot) | ns | break before make |
+| ls_delay | at most 20 | 3.66 (slow_cold) | 3.77 (slow_cold) | ns | level shifter |
+| ls_swing | at least 99 | 100 (fast_hot) | 100 (fast_hot) | % of vdd | level shifter |
 | ls_gate_stress, fast_hot | at most 1.5 | 0 (fast_hot) | 0 (fast_hot) | V | hv devices under 0.6 um in the shifter (there are none) |
-| ls_stress_over_vdd | at most 0.1 | 0.532 (fast_hot) | 0.437 (fast_hot) | V | largest hv gate voltage of the shifter less vdd (unmet, pending) |
-| ls_junction_forward | at most 0.2 | 0.441 (tt) | 0.437 (fast_hot) | V | largest forward junction voltage of the shifter (unmet, pending) |
+| ls_stress_over_vdd | at most 0.1 | 0.0485 (fast_hot) | 0.0483 (fast_hot) | V | largest hv gate voltage of the shifter less vdd |
+| ls_junction_forward | at most 0.2 | 0.0835 (slow_cold) | 0.0531 (slow_cold) | V | largest forward junction voltage of the shifter |
 | pix_slope_pd | 50 to 72 | 54.3 (slow_cold) | 54.3 (slow_cold) | mV/dec | pixel at DC |
 | pix_load_ic | at most 0.1 | 0.0423 (slow_cold) | 0.0423 (slow_cold) |  | pixel load at 110 nA |
 | sink_current | 0.95 to 1.05 | 0.984 (slow_cold) | 0.984 (slow_cold) | uA | bias copy |
 | cal_current | 90 to 110 | 102 (fast_hot) | 102 (fast_hot) | nA | bias copy |
 | ota_current | 6 to 9 | 8.09 (fast_hot) | 8.09 (fast_hot) | uA | bias copy |
-| cds_error | -15 to 15 | 12.3 (fast_hot) | -2.27 (slow_cold) | mV | held-output offset |
-| stability_amp | at least 60 | 86.3 (fast_hot) | 87.5 (fast_hot) | deg | amplify loop |
+| cds_error | -15 to 15 | 2.36 (tt) | -1.93 (fast_hot) | mV | held-output offset |
+| stability_amp | at least 60 | 86.3 (fast_hot) | 86 (fast_hot) | deg | amplify loop |
 | model_ical | 90 to 110 |  | 102 (fast_hot) | nA | calibration current as the model bench fits it |
 | seq_schedule | 0 |  | 0 |  | sequencer outputs against the line schedule |
-| gate_schedule, gate_reset, gate_bench | 0 | | 0, 0, 0 | | both testbenches on the routed netlist |
-| trim_reset, trim_capture, trim_midframe, trim_skew, trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the slope-trim code in the sequencer's testbench |
-| gate_trim_reset, gate_trim_capture, gate_trim_midframe, gate_trim_skew, gate_trim_clamp | 0 | | 0, 0, 0, 0, 0 | | the same on the routed netlist |
+| gate_schedule, gate_reset, gate_bench | 0 |  | 0, 0, 0 |  | both testbenches on the routed netlist |
+| trim_reset, trim_capture, trim_midframe, trim_skew, trim_clamp | 0 |  | 0, 0, 0, 0, 0 |  | the slope-trim code in the sequencer's testbench |
+| gate_trim_reset, gate_trim_capture, gate_trim_midframe, gate_trim_skew, gate_trim_clamp | 0 |  | 0, 0, 0, 0, 0 |  | the same on the routed netlist |
 
 The charge-sensitive rows (kicks, open loop, held-output offset and the shifter's stress)
 bracket silicon, because an extracted MOS loses part of its gate overlap and fringe capacitance,
@@ -185,10 +185,10 @@ mV on the schematic and -1.04 to -1.93 mV extracted (`signoff sim signoff/hinlog
 and without `--schematic`, on the circuits of commit 281711d, `doc/notes/amplifier.md`), so
 silicon's offset lies within about 2.5 mV of zero.
 
-The sections below take their figures from the CI run of ae6fe4c, in which the OTA, the
-switched-capacitor network and the pixel pair were extracted and the other cells schematic,
-unless they name another run. The tables above give the same rows with every cell but the
-level shifter extracted.
+A figure in the sections below that names no run comes from the CI run of ae6fe4c, in which
+the OTA, the switched-capacitor network and the pixel pair were extracted and the other cells
+schematic. Those figures predate the drawn column, the cascoded shifter and the OTA's line swap,
+and were not made again.
 
 ![held output against photocurrent](held_output.png)
 
@@ -233,9 +233,10 @@ fast_hot, against a stretch limit of 1 mV rms.
 
 ## Settling and recovery
 
-After select the column settles into 2 mV within 99 ns and the output within 130 ns; after
-calibration switching within 396 and 506 ns (fast_hot, the slowest). While valid is high the held output moves by at most 0.015 mV from cycle 15 to cycle 63
-(`hold_droop`, resp bench at fast_hot, CI run of c46cefe, limit 1 mV). A 10 pA pixel is back
+After select the column settles into 2 mV within 98 ns and the output within 131 ns; after
+calibration switching within 345 and 466 ns (fast_hot, the slowest, extracted, CI run of
+f20e3a1). While valid is high the held output moves by at most 0.018 mV from cycle 15 to cycle
+63 (`hold_droop`, resp bench at fast_hot, the same run, limit 1 mV). A 10 pA pixel is back
 within 2 mV of its level 326 to 442 us after its calibration ends, against 970 us before its
 next sample; the model gives 328 to 446 us (`make records` on commit e8e0ff3).
 
@@ -349,25 +350,18 @@ and settles to vref + OFFSET + G (stored - col) with G = (Cin/Cf) / (1 + (1 + Ci
 The model bench fits every parameter at each corner from block runs (pixel at DC with and
 without the calibration current, a select transient at 10 pA and 0.5 nA, the amplifier's two
 calibration steps and a small step, and the OTA at DC). The table gives the model bench's
-figures in the CI run of ae6fe4c, fitted on the extracted core.
+figures in the CI run of f20e3a1, fitted on the extracted cells.
 
-The table's effective Cin/Cf is 2.5 to 3.0% below the drawn sc cell's 0.998 because the OTA of
-that run coupled 2.09 fF from inm to out, where its two Metal3 port lines ran 0.41 um apart. That
-capacitance sat in parallel with Cf (75 fF), and being wiring it did not follow the MIM corners,
-which also set the spread from 0.973 (MIM 10% large) to 0.968 (MIM 10% small). Deleting it alone
-from the extracted netlist gave 0.998 at every corner. The switches, the column's own settling,
-a later hold and other step sizes each move the gain by less than 0.03%
-(doc/notes/closed_loop_gain.md, model/cds_step.sp on the extracted and schematic cells of commit
-1b55c66).
-
-Commit caba8fa swaps the OTA's inm and fold_m lines (and inp and fold_p), so that fold_m runs
-between inm and out, and the extraction then couples 0.29 fF from inm to out. On the extracted
-cells of caba8fa the model bench (`signoff sim signoff/hinlog.toml model --corner CORNER -j 1`)
-fits Cin/Cf of 0.9945, 0.9939 and 0.9933 at slow_cold, tt and fast_hot, the transistor slope of
-the reduced column rises to 44.97, 49.68 and 56.53 mV/dec, and the slope error stays at 0.12 to
-0.22%. The table and the results above are from runs before the fix. On caba8fa the cds bench
-stopped at tt with "Timestep too small" where amp closes after auto-zero, so its rows have no
-value there until the bench marks that edge with time points (see the note).
+The effective Cin/Cf is 0.993 to 0.994, against the drawn sc cell's 0.998 on its own. Until
+commit caba8fa it was 0.968 to 0.973, because the OTA's inm and out port lines ran 0.41 um apart
+in Metal3 and coupled 2.09 fF from inm to out. That capacitance sat in parallel with Cf (75 fF),
+and being wiring it did not follow the MIM corners, which set the old spread. Deleting it alone
+from the extracted netlist gave 0.998 at every corner, while the switches, the column's own
+settling, a later hold and other step sizes each moved the gain by less than 0.03%
+(`doc/notes/closed_loop_gain.md`, model/cds_step.sp on the extracted and schematic cells of
+commit 1b55c66). The OTA's inm and fold_m lines (and inp and fold_p) now swap places, so fold_m,
+a low-impedance node, runs between inm and out, and the 0.29 fF left from inm to out gives most
+of the remaining 0.4 to 0.5%.
 
 | parameter | slow_cold | tt | fast_hot |
 |---|---|---|---|
@@ -376,17 +370,18 @@ value there until the bench marks that edge with time points (see the note).
 | select kick on pd (mV) | -1.22 | -1.25 | -1.19 |
 | follower gain | 0.849 | 0.856 | 0.859 |
 | calibration current (nA) | 100.1 | 100.7 | 102.3 |
-| Cin/Cf, effective | 0.973 | 0.971 | 0.968 |
+| Cin/Cf, effective | 0.9944 | 0.9939 | 0.9933 |
 | OTA gain (dB) | 76.8 | 76.7 | 76.2 |
-| held-output offset (mV) | 4.66 | 6.59 | 8.64 |
-| amplifier time constant (ns) | 50.1 | 48.4 | 47.6 |
-| model slope (mV/dec) | 43.97 | 48.45 | 54.97 |
-| transistor slope, reduced column (mV/dec) | 44.02 | 48.53 | 55.09 |
-| slope error (%) | 0.11 | 0.17 | 0.22 |
+| held-output offset (mV) | 0.42 | 0.41 | -0.03 |
+| amplifier time constant (ns) | 51.0 | 49.3 | 48.6 |
+| model slope (mV/dec) | 44.92 | 49.60 | 56.41 |
+| transistor slope, reduced column (mV/dec) | 44.97 | 49.67 | 56.53 |
+| slope error (%) | 0.12 | 0.16 | 0.22 |
 
 The model also carries the records that are too long for CI (`make records` on commit
 e8e0ff3, `doc/model_records.md`): the slope from 0 to 70 C, a frame of 32 rows at each corner
-(worst deviation 0.82 mV at tt) and the recovery over a frame.
+(worst deviation 0.82 mV at tt) and the recovery over a frame. They predate the OTA's line swap,
+which raised the slope by 2.2 to 2.6%, and were not run again.
 
 ## Crossings
 
@@ -424,7 +419,7 @@ the row ends; in the bias block the reference and copy strings interleave unit b
 rhigh resistors have a dummy on each side. The level shifter is drawn at a pitch of 6.8 um, so
 the row of 67 tiles to 455.6 um. Each cell passes the kit's DRC deck and LVS in its
 configuration of kind analog, and its row is simulated on its extraction, in the CI run of
-c46cefe.
+f20e3a1.
 
 | cell | size (um) | row on the cell, extracted, over the three corners | limit |
 |---|---|---|---|
@@ -435,7 +430,7 @@ c46cefe.
 | hinlog_cal | 42.6 x 15.6 | current 100.1 to 102.2 nA | 90 to 110 nA |
 | hinlog_bias | 36.4 x 67.8 | NMOS copy 0.984 to 1.001 uA, PMOS copy 1.001 to 1.008 uA | 0.95 to 1.05 uA each |
 | hinlog_nov | 22.0 x 12.1 | gap 28.8 to 37.5 ns | 10 to 100 ns |
-| hinlog_ls | 6.8 x 22.9 | delay 1.79 to 2.47 ns | at most 20 ns |
+| hinlog_ls | 6.8 x 22.0 | delay 2.84 to 3.77 ns | at most 20 ns |
 
 ![hinlog_ota](hinlog_ota.png) ![hinlog_sc](hinlog_sc.png) ![hinlog_pix2](hinlog_pix2.png)
 
