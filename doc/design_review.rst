@@ -259,7 +259,9 @@ run that covers the case now.
      - ``tests/test_schedule.py`` (fails when the sequencer's schedule, the
        d_cosim delay or the line lengths and the time points part); every
        whole-column bench at the three corners and the 40 fpn samples in
-       CI; every crossing of ``make crossings`` (``doc/crossings.md``)
+       CI; every crossing of ``make crossings`` (``doc/crossings.md``).
+       Open: frame on the schematic still stops once, at a cycle-0 event
+       (``doc/notes/solver_edges.md``)
    * - D2
      - M1 was still open (see M1).
      - serious

@@ -128,6 +128,11 @@ the schematic and -1.04 to -1.93 mV extracted (`signoff sim signoff/hinlog.toml 
 without `--schematic`, on the circuits of commit 281711d, `doc/notes/amplifier.md`), so
 silicon's offset lies within about 2.5 mV of zero.
 
+On the schematic the frame at tt stopped with "Timestep too small" at the cycle-0 event of row
+18, where every step after the event failed down to 3e-19 s. It ran through on the extraction,
+and every other bench ran through on the schematic. The trace is in `doc/notes/solver_edges.md`,
+and the cause is not found.
+
 Each level shifter pulls its latch down through a thin-oxide NMOS under an hv cascode whose
 gate is on vddl, so a falling input edge lands on the cascode's source and no longer kicks a
 latch node below gnd (review M1, `doc/notes/level_shifter.md`). The whole-column benches run

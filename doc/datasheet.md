@@ -176,6 +176,10 @@ occurred and its margin to that limit.
 | trim_reset, trim_capture, trim_midframe, trim_skew, trim_clamp | 0 |  | 0, 0, 0, 0, 0 |  | the slope-trim code in the sequencer's testbench |
 | gate_trim_reset, gate_trim_capture, gate_trim_midframe, gate_trim_skew, gate_trim_clamp | 0 |  | 0, 0, 0, 0, 0 |  | the same on the routed netlist |
 
+On the schematic the frame at tt stopped with "Timestep too small" at the cycle-0 event of row
+18, so its schematic figure is missing. It ran through on the extraction, and the trace is in
+`doc/notes/solver_edges.md`.
+
 The charge-sensitive rows (kicks, open loop, held-output offset and the shifter's stress)
 bracket silicon, because an extracted MOS loses part of its gate overlap and fringe capacitance,
 which the kit's extraction does not restore, so the extraction reads them low. The schematic,

@@ -40,3 +40,22 @@ line starts. The cycles come from `rtl/hinlog_seq.sv`, and `tests/test_schedule.
 the sequencer's schedule, the d_cosim delay or the line lengths and the time points part.
 
 With the time points frame runs at a relative tolerance of 1e-3 again, like resp and power.
+
+## Open: frame on the schematic
+
+With every cell from its schematic (`signoff sim signoff/hinlog.toml frame --corner tt
+--schematic` on the circuits of commit f20e3a1), frame stopped with "Timestep too small" at
+565.684 us, trouble with node vbuf#branch. Every other bench ran through on the schematic, and
+frame ran through on the extraction in CI. A rerun of the same deck from 565.60 us with every
+node saved stopped at the same instant. Its last accepted point is exactly 565.683828 us, the
+switching event of cycle 0 of row 18 (sel17 falls, sel18 and az rise, amp falls), where the
+bridges had not yet moved, and every following step failed down to 3.1e-19 s. A failure at such
+steps is not a step that took too much of an edge, as above, but a state at the event that
+Newton cannot leave.
+
+Two copies of the deck, one change each, ran past the event to 565.70 us: one without the
+time-point source, and one with an extra point 0.1 ns after each cycle-0 event. So this stop
+depends on how the points fall on the event, and neither copy was run over the whole frame.
+The time points were left as they are, because they are the set that ran through in CI, at
+every crossing and over the 40 fpn samples. These runs are plain ngspice runs of the deck that
+`signoff sim` wrote, in `/tmp`, not kept.
