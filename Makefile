@@ -10,8 +10,12 @@ all: rtl
 include rtl.mk
 include flow/flow.mk
 
+# The fault builds run make layout side by side in copies of the tree, and two pip
+# installs at once race on pyenv's shims, so pip runs only where a package is missing.
+KLAYOUT_VERSION := 0.30.12
 deps:
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check pytest matplotlib klayout==0.30.12
+	$(PYTHON) -c "import pytest, matplotlib, klayout; assert klayout.__version__ == '$(KLAYOUT_VERSION)'" 2>/dev/null || \
+	  $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check pytest matplotlib klayout==$(KLAYOUT_VERSION)
 
 # UNIT TESTS
 test: deps rtl seq-test
