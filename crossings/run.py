@@ -36,13 +36,8 @@ def load_with_includes(path):
 def rows_by_figure():
     """Rows of the sign-off configuration and its includes, keyed by BENCH.FIGURE."""
     rows = {}
-    pending = [SIGNOFF_CONFIG]
-    while pending:
-        config = load(pending.pop())
-        include = config.get("include", [])
-        pending += [include] if isinstance(include, str) else include
-        for row in config.get("spec", []):
-            rows.setdefault(row["figure"], []).append(row)
+    for row in load_with_includes(os.path.join(ROOT, SIGNOFF_CONFIG)).get("spec", []):
+        rows.setdefault(row["figure"], []).append(row)
     return rows
 
 

@@ -32,7 +32,8 @@ The shifter in the column moves the input edge off the latch node.
   least 0.6 um. The cascodes hold vdd - vddl.
 
 The price is leakage. The thin-oxide pull-down on the off side leaks from vdd through its
-cascode: 125 pA at tt and 0.87 nA at fast_hot for one shifter, extracted, where the hv
+cascode: 125 pA at tt and 0.87 nA at fast_hot for one shifter, extracted (`signoff sim
+signoff/hinlog.toml ls` on commit 468bc77), where the hv
 pull-downs leaked 0.7 pA and 42 pA. The 67 shifters draw about 8 nA at tt (29 nW) while static.
 
 ## Drawn cell
@@ -62,7 +63,9 @@ shifter runs in every whole-column bench.
 | 5 | attempt 4 in the whole column, schematic, 16 samples | | resp stopped in 13 of 16, frame in 15 of 16 |
 | 6 | attempt 5 with itl4, integration method, matrix solver, pivrel, bridge edges, resistors and rshunt changed one at a time | | each stopped or ran once and then stopped in most samples |
 | 7 | attempt 1 with every whole-column bench at a relative tolerance of 1e-4 | | stopped in fpn sample 9 at slow_cold |
-| 8 | attempt 1 with the time points at the switch edges | met | runs through |
+| 8 | attempt 1 with the time points at the switch edges | 0.048 V, 0.053 V | runs through |
 
 The shifter rows are `ls_stress_over_vdd` and `ls_junction_forward`, worst over the corners.
-Attempts 1 to 7 ran on commits fbfa47d, c733587 and c46cefe with copies of the tree.
+Attempts 1 to 7 ran on commits fbfa47d, c733587 and c46cefe with copies of the tree. Attempt 8
+is the column as it stands, extracted, in the clean-clone CI run of f20e3a1, with every
+whole-column bench at the three corners, the 40 fpn samples and `make crossings` on 3d8a41b.
