@@ -19,7 +19,11 @@ rout out_src out 1k
 * inm is held at AC ground, so its current is the charge that each side moves.
 vinm inm 0 dc 1.2 ac 0
 
-xdut col inm out vref az amp 0 hinlog_sc
+vdd vdd 0 {vdd}
+.include benches/trim_lines.inc
+xdut col inm out vref az amp 0 vdd
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
++ hinlog_sc
 
 .control
 * COL SIDE
