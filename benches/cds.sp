@@ -4,6 +4,7 @@ hinlog cds: one line of the auto-zeroed amplifier, signal step then calibration 
 * because this is the amplifier's own bench. The whole-column benches settle,
 * resp and frame judge the real drive of the pixels, the sink and the wire.
 .include ip/hinlog_cds.sp
+.include benches/trim_lines.inc
 .param tclk=488.28125n tprev=2u tline=5u
 .param vfirst=0.80 vprev=0.54 vsig=0.90 vcal=0.64
 
@@ -43,7 +44,9 @@ rcol col_src col 35k   $ follower output resistance
 ccol col 0 200f   $ column line and pixels, estimate
 
 * AMPLIFIER
-xcds vdd_amp 0 col vref out az amp pb pc nb nc hinlog_cds
+xcds vdd_amp 0 col vref out az amp pb pc nb nc
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
++ hinlog_cds
 xcload out 0 cap_cmim w=25.8u l=25.8u   $ 1 pF
 
 .control

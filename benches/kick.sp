@@ -1,6 +1,7 @@
 hinlog kick: select kick of a 10 pA pixel and drift of 0.5 nA and 300 pA pixels
 .include benches/photodiode.inc
 .include ip/hinlog_cds.sp
+.include benches/trim_lines.inc
 
 * TIMING
 * Full lines of 64 cycles. Pixels a, b and c are read in lines 0 to 2 and again
@@ -110,7 +111,9 @@ xpd30 pd30 0 hinlog_photodiode iph=1n
 xpd31 pd31 0 hinlog_photodiode iph=1n
 
 * AMPLIFIER
-xcds vdd 0 col vref out az amp pb pc nb nc hinlog_cds
+xcds vdd 0 col vref out az amp pb pc nb nc
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
++ hinlog_cds
 xcload out 0 cap_cmim w=25.8u l=25.8u   $ 1 pF, the next stage
 
 * WIRE LOADS (ESTIMATE)

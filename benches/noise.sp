@@ -1,6 +1,7 @@
 hinlog noise: pixel at 10 pA, column and amplifier in the two sampled states, from .noise
 .include benches/photodiode.inc
 .include ip/hinlog_cds.sp
+.include benches/trim_lines.inc
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -35,7 +36,9 @@ xpdb pdb 0 hinlog_photodiode iph=1n
 xpix vdd 0 pd pdb sel off cal off col calln hinlog_pix2
 xsink col nb nc 0 hinlog_sink
 xcal calln cal calb nb nc vdd 0 hinlog_cal
-xcds vdd 0 col vref out az amp pb pc nb nc hinlog_cds
+xcds vdd 0 col vref out az amp pb pc nb nc
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
++ hinlog_cds
 xcload out 0 cap_cmim w=25.8u l=25.8u
 * In the amplify state inm has no DC path; 1 Gohm, kept silent, stands for
 * the charge that holds it so that .noise has an operating point.

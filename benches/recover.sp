@@ -1,6 +1,7 @@
 hinlog recover: recovery of a 10 pA pixel after its calibration
 .include benches/photodiode.inc
 .include ip/hinlog_cds.sp
+.include benches/trim_lines.inc
 
 * TIMING
 * Pixel b (1 nA) holds the column before and after the line of pixel a (10 pA).
@@ -103,7 +104,9 @@ xpd30 pd30 0 hinlog_photodiode iph=1n
 xpd31 pd31 0 hinlog_photodiode iph=1n
 
 * AMPLIFIER
-xcds vdd 0 col vref out az amp pb pc nb nc hinlog_cds
+xcds vdd 0 col vref out az amp pb pc nb nc
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
++ hinlog_cds
 xcload out 0 cap_cmim w=25.8u l=25.8u   $ 1 pF, the next stage
 
 * WIRE LOADS (ESTIMATE)

@@ -100,6 +100,7 @@ xlcalen vddl vdd 0 i_calen calen calenb hinlog_ls
 xlaz vddl vdd 0 i_az az azb hinlog_ls
 xlamp vddl vdd 0 i_amp amp ampb hinlog_ls
 xloff vddl vdd 0 i_off off noff hinlog_ls
+.include benches/trim_shifters.inc
 
 * COLUMN
 xcol vdd 0 iref vref out col
@@ -110,4 +111,5 @@ xcol vdd 0 iref vref out col
 + cal0 cal1 cal2 off off off off off off off off off off off off off
 + off off off off off off off off off off off off off off off off
 + az amp calen calenb
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
 + hinlog_col

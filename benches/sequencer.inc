@@ -4,6 +4,15 @@
 * reset, reaches the active code only at row 0 of the next frame.
 .param trim=0 trim_load=0
 
+* TRIM FROM THE TABLE
+* A load takes effect a frame after reset, 1 ms into the run, so a deck that reads rows of the
+* first frame at a trimmed gain sets trim_from_table=1. The shifters' inputs then take the
+* table's code for the run's temperature, the code that the sequencer holds from the second
+* frame on, in place of the sequencer's reset code. The sequencer's own capture is checked
+* in its testbench.
+.param trim_from_table=0
+.include benches/trim_table.inc
+
 * SWITCHING TIME POINTS
 * Cycle 0 of line 0 starts on the clock edge at 6.5 clocks (CLOCK AND RESET below), and the
 * sequencer's outputs move 10 ns after each edge (its d_cosim delay).
@@ -16,7 +25,8 @@ xtimepoints hinlog_timepoints first={6.5*488.28125n + 10n} line={64*488.28125n}
 + cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11
 + cal12 cal13 cal14 cal15 cal16 cal17 cal18 cal19 cal20 cal21 cal22 cal23
 + cal24 cal25 cal26 cal27 cal28 cal29 cal30 cal31 az azb amp ampb
-+ calen calenb
++ calen calenb trim0 trim1 trim2 trim3 trim4 trim5
++ trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
 
 * CLOCK AND RESET
 * The clock starts low and rises at half a period, so rising edges fall at (m + 1/2) x 488.28125 ns.
@@ -55,8 +65,7 @@ atrim [trim_load_level trim5_level trim4_level trim3_level trim2_level trim1_lev
 * bits first and the 32-bit ones after them, each group in declaration order and every vector
 * most significant bit first. The output delay is 10 ns rather than the default 1 ns because
 * d_cosim shortens the delay by however far the analog step has run past the clock edge, and
-* with 1 ns that left a sub-femtosecond step at the first select edge. trim_code0 to trim_code5
-* are left open until the trim switches are drawn.
+* with 1 ns that left a sub-femtosecond step at the first select edge.
 asequencer [clk rst_n trim_load_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic
 + trim0_logic] [az_logic amp_logic calen_logic valid_logic trim_code5 trim_code4 trim_code3
 + trim_code2 trim_code1 trim_code0 sel31_logic sel30_logic
@@ -237,4 +246,26 @@ xshift_cal31 vddl vdd gnd cal31_buffer cal31 cal31_bar hinlog_ls
 xshift_az vddl vdd gnd az_buffer az azb hinlog_ls
 xshift_amp vddl vdd gnd amp_buffer amp ampb hinlog_ls
 xshift_calen vddl vdd gnd calen_buffer calen calenb hinlog_ls
+
+* TRIM LINES
+atrim_bridge [trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5]
++ [trim0_bridge trim1_bridge trim2_bridge trim3_bridge trim4_bridge trim5_bridge] bridge
+btrim0 trim0_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/1) - 2*floor((50 + trim_table(temper))/2)) : v(trim0_bridge)
+btrim1 trim1_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/2) - 2*floor((50 + trim_table(temper))/4)) : v(trim1_bridge)
+btrim2 trim2_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/4) - 2*floor((50 + trim_table(temper))/8)) : v(trim2_bridge)
+btrim3 trim3_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/8) - 2*floor((50 + trim_table(temper))/16)) : v(trim3_bridge)
+btrim4 trim4_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/16) - 2*floor((50 + trim_table(temper))/32)) : v(trim4_bridge)
+btrim5 trim5_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/32) - 2*floor((50 + trim_table(temper))/64)) : v(trim5_bridge)
+xbuffer_trim0 trim0_buffer trim0_in vbuf gnd sg13g2_buf_1
+xbuffer_trim1 trim1_buffer trim1_in vbuf gnd sg13g2_buf_1
+xbuffer_trim2 trim2_buffer trim2_in vbuf gnd sg13g2_buf_1
+xbuffer_trim3 trim3_buffer trim3_in vbuf gnd sg13g2_buf_1
+xbuffer_trim4 trim4_buffer trim4_in vbuf gnd sg13g2_buf_1
+xbuffer_trim5 trim5_buffer trim5_in vbuf gnd sg13g2_buf_1
+xshift_trim0 vddl vdd gnd trim0_buffer trim0 trim0_bar hinlog_ls
+xshift_trim1 vddl vdd gnd trim1_buffer trim1 trim1_bar hinlog_ls
+xshift_trim2 vddl vdd gnd trim2_buffer trim2 trim2_bar hinlog_ls
+xshift_trim3 vddl vdd gnd trim3_buffer trim3 trim3_bar hinlog_ls
+xshift_trim4 vddl vdd gnd trim4_buffer trim4 trim4_bar hinlog_ls
+xshift_trim5 vddl vdd gnd trim5_buffer trim5 trim5_bar hinlog_ls
 .ends

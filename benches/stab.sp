@@ -1,5 +1,6 @@
 hinlog stab: loop gain of the OTA with the sc network, auto-zero and amplify states
 .include benches/photodiode.inc
+.include benches/trim_lines.inc
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -89,7 +90,9 @@ cwire_calln calln 0 7f
 * LOOP
 xota vdd 0 vref inm ota_out pb pc nb nc hinlog_ota
 xnov vdd 0 az amp az_switch amp_switch hinlog_nov
-xsc col inm sc_out vref az_switch amp_switch 0 hinlog_sc
+xsc col inm sc_out vref az_switch amp_switch 0 vdd
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
++ hinlog_sc
 xcload sc_out 0 cap_cmim w=25.8u l=25.8u   $ 1 pF
 * In the amplify state inm has no DC path, so 1 Gohm stands for the charge
 * that holds it. Its pole is near 1 kHz, far below the loop's crossover.

@@ -6,6 +6,7 @@
 + cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15
 + cal16 cal17 cal18 cal19 cal20 cal21 cal22 cal23 cal24 cal25 cal26 cal27 cal28 cal29 cal30 cal31
 + az amp calen calenb
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
 
 * PIXEL PAIRS
 xpix0 vdd gnd pd0 pd1 sel0 sel1 cal0 cal1 col calln hinlog_pix2
@@ -31,7 +32,9 @@ xcal calln calen calenb nb nc vdd gnd hinlog_cal
 xbias vdd gnd iref nb nc pb pc hinlog_bias
 
 * AMPLIFIER
-xcds vdd gnd col vref out az amp pb pc nb nc hinlog_cds
+xcds vdd gnd col vref out az amp pb pc nb nc
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
++ hinlog_cds
 
 * WIRE LOADS (ESTIMATES)
 * The 16 pixel pairs stack 256 um of each column line and carry it in their

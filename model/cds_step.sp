@@ -2,6 +2,7 @@ hinlog model block: auto-zeroed amplifier, two calibration steps and a small ste
 .include header.spice
 .include cells.spice
 .include ip/hinlog_cds.sp
+.include benches/trim_lines.inc
 .param tclk=488.28125n tprev=2u tline=5u tline2={tline+20*tclk} tstep={tline2+16*tclk}
 .param vfirst=0.80 vprev=0.54 vsig=0.90 vcal=0.64 vcal2=0.84 vsmall=0.82
 
@@ -43,7 +44,9 @@ ccol col 0 200f   $ column line and pixels, estimate
 xtimepoints hinlog_timepoints first={tline} line={tline2-tline} tclk={tclk}
 
 * AMPLIFIER
-xcds vdd 0 col vref out az amp pb pc nb nc hinlog_cds
+xcds vdd 0 col vref out az amp pb pc nb nc
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
++ hinlog_cds
 xcload out 0 cap_cmim w=25.8u l=25.8u   $ 1 pF
 
 .control

@@ -15,6 +15,7 @@ MODEL = ROOT / "model"
 TCLK = 488.28125e-9
 ROWS = [1e-11 * 10 ** (k / 2) for k in range(7)]      # resp's seven rows
 IDLE_LIGHT = 1e-9
+TRIM_LINES = [f"trim{bit}" for bit in range(6)] + [f"trim{bit}_bar" for bit in range(6)]
 
 
 class FitError(RuntimeError):
@@ -309,10 +310,11 @@ def reduced_column_deck(currents):
         lines.append(f"xl{name} vddl vdd 0 i_{name} {name} n{name} hinlog_ls")
     sel = [f"sel{k}" if k < rows else "off" for k in range(32)]
     cal = [f"cal{k}" if k < rows else "off" for k in range(32)]
+    lines.append(".include benches/trim_shifters.inc")
     lines.append("xcol vdd 0 iref vref out col " + " ".join(f"pd{k}" for k in range(32)))
     lines.append("+ " + " ".join(sel))
     lines.append("+ " + " ".join(cal))
-    lines.append("+ az amp calen ncalen hinlog_col")
+    lines.append("+ az amp calen ncalen " + " ".join(TRIM_LINES) + " hinlog_col")
     lines += ["", ".control", "save v(out) v(vref)",
               f"tran 1n {2e-6 + 16 * rows * TCLK + 1e-7!r} 0 100n",
               "let held_output = v(out) - v(vref)"]

@@ -3,6 +3,7 @@ hinlog model block: select kick of a 10 pA pixel and its decay at 0.5 nA
 .include cells.spice
 .include benches/photodiode.inc
 .include ip/hinlog_cds.sp
+.include benches/trim_lines.inc
 
 * TIMING
 * Pixel c, at 1 nA and calibrated from cycle 2, stands for the previous line, so
@@ -52,7 +53,9 @@ xlsaz vddl vdd 0 i_az az azb hinlog_ls
 xbias vdd 0 iref nb nc pb pc hinlog_bias
 xsink col nb nc 0 hinlog_sink
 xcal calln calc calcb nb nc vdd 0 hinlog_cal
-xcds vdd 0 col vref out az low pb pc nb nc hinlog_cds
+xcds vdd 0 col vref out az low pb pc nb nc
++ trim0 trim1 trim2 trim3 trim4 trim5 trim0_bar trim1_bar trim2_bar trim3_bar trim4_bar trim5_bar
++ hinlog_cds
 xcload out 0 cap_cmim w=25.8u l=25.8u
 xpix1 vdd 0 pda pdb sela selb low low col calln hinlog_pix2
 xpix2 vdd 0 pdc pdd selc low calc low col calln hinlog_pix2

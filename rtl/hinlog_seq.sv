@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module hinlog_seq #(
-    parameter int TRIM_ZERO = 21,     // unit code of trim 0, the signed-off gain
+    parameter int TRIM_ZERO = 50,     // unit code of trim 0, the signed-off gain
     parameter int TRIM_MIN  = -21,    // lowest trim taken, in steps
     parameter int TRIM_MAX  = 13      // highest trim taken, in steps
 ) (

@@ -9,7 +9,7 @@ module hinlog_seq_tb;
     localparam int  FIRST_EDGE = 3;   // rising edge after release that starts row 0
 
     // copies of the sequencer's parameters, because the routed netlist has none
-    localparam int TRIM_ZERO = 21;
+    localparam int TRIM_ZERO = 50;
     localparam int TRIM_MIN  = -21;
     localparam int TRIM_MAX  = 13;
 
