@@ -95,10 +95,27 @@ xpd31 pd31 0 hinlog_photodiode iph=1n
 cwire_col col 0 7f   $ 64 um of Metal2 that no pixel pair carries
 cwire_calln calln 0 7f
 
+* SAMPLED CHARGE AT OUT
+* The charge frozen on inm when auto-zero ends goes onto Cf in the amplify state,
+* so out moves by Q/Cf at any code. Weights are in units over the 122 of Cf, and
+* every trim bit is taken at its own plate, which follows col or vref by its code.
+* Cf's own share (inm against f, which s2 holds on vref) is kT/C that v(col, inm)
+* left out. Hand check: at code 50 the col side alone is within 4% of v(col, inm).
+bsample_col sample_col 0 v = (72*v(xcds.inm, col) +
++ trim_bit(trim_code, 0)*v(xcds.inm, xcds.xsc.plate0) + 2*trim_bit(trim_code, 1)*v(xcds.inm, xcds.xsc.plate1) +
++ 4*trim_bit(trim_code, 2)*v(xcds.inm, xcds.xsc.plate2) + 8*trim_bit(trim_code, 3)*v(xcds.inm, xcds.xsc.plate3) +
++ 16*trim_bit(trim_code, 4)*v(xcds.inm, xcds.xsc.plate4) + 32*trim_bit(trim_code, 5)*v(xcds.inm, xcds.xsc.plate5))/122
+bsample sample 0 v = (72*v(xcds.inm, col) + 122*v(xcds.inm, xcds.xsc.f) +
++ v(xcds.inm, xcds.xsc.plate0) + 2*v(xcds.inm, xcds.xsc.plate1) + 4*v(xcds.inm, xcds.xsc.plate2) +
++ 8*v(xcds.inm, xcds.xsc.plate3) + 16*v(xcds.inm, xcds.xsc.plate4) + 32*v(xcds.inm, xcds.xsc.plate5))/122
+
 .control
-* SIGNAL SAMPLE: auto-zero on the 10 pA level stores the noise across Cin
-noise v(col,xcds.inm) vsel_ctl dec 10 1 1g
-let sample_v = noise2.onoise_total
+* SIGNAL SAMPLE: auto-zero on the 10 pA level
+noise v(sample_col) vsel_ctl dec 10 1 1g
+let sample_col_v = onoise_total
+set sample_col_total = $&sample_col_v
+noise v(sample) vsel_ctl dec 10 1 1g
+let sample_v = onoise_total
 set sample_total = $&sample_v
 
 * CALIBRATION SAMPLE: amplify, with 100 nA in the pixel, seen at out
@@ -106,12 +123,13 @@ alter vaz_ctl dc = 0
 alter vamp_ctl dc = 1.2
 alter vcal_ctl dc = 1.2
 noise v(out) vsel_ctl dec 10 1 1g
-setplot noise4
 let hold_v = onoise_total
 let sample_v = $sample_total
 let out_mv_rms = 1e3*sqrt(sample_v^2 + hold_v^2)
 let sample_mv_rms = 1e3*sample_v
 let hold_mv_rms = 1e3*hold_v
+let sample_col_mv_rms = 1e3*$sample_col_total
+echo "sample_col_mv_rms = $&sample_col_mv_rms"
 echo "sample_mv_rms = $&sample_mv_rms"
 echo "hold_mv_rms = $&hold_mv_rms"
 echo "out_mv_rms = $&out_mv_rms"
