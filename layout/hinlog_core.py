@@ -100,6 +100,12 @@ def via(cell, pair, x, y):
     box(cell, above, x - pad, y - pad, x + pad, y + pad)
 
 
+def cut(cell, pair, x, y):
+    """A bare via cut centred on (x, y), for lines that already enclose it."""
+    half = VIA_SIZE / 2
+    box(cell, pair, x - half, y - half, x + half, y + half)
+
+
 def via_stack(cell, x, y, top_metal=METAL3):
     via(cell, VIA1, x, y)
     if top_metal == METAL3:
@@ -382,155 +388,346 @@ def draw_hinlog_ota(layout):
 
 
 # SWITCHED-CAPACITOR NETWORK
-SC_PITCH = 9.4               # unit to unit, leaving 1.2 um of Metal5 and 3.1 um of TopMetal1 between plates
-SC_UNIT = 7.0
-SC_PLATE_RIM = 0.6           # Metal5 beyond MIM
-SC_TOP_INSET = 0.35          # TopMetal1 inside MIM
-SC_ROW_Y = -7.0              # switch row, bottom of Activ
-SC_EDGE_Y = -10.5
-SC_EDGE_X = -1.5
+# UNIT ARRAY
+# Positions (column, row) run from -10 to 10 and -6 to 6, the lower left corner of a unit's
+# MIM at (column * pitch, row * pitch). Every unit is the same PCell in one orientation.
+SC_UNIT = {"w": "1.14u", "l": "1.145u"}
+SC_PITCH_X = 2.6                # Metal5 plates 0.26 apart (Mn.e)
+SC_PITCH_Y = 3.3                # TopMetal1 bars 1.64 wide and 1.66 apart
+SC_RING_X = 2.92                # unit plates only 1.34 apart would break TM1.b against a dummy's
+SC_HALF_COLUMNS = 10
+SC_HALF_ROWS = 6
+SC_GROUPS = (("f", 122), ("col", 72), ("plate5", 32), ("plate4", 16), ("plate3", 8), ("plate2", 4),
+             ("plate1", 2))
+SC_PLATE_RIM = 0.6              # Metal5 beyond MIM
+SC_TOP_RIM = 0.06               # the PCell's TopMetal1 beyond MIM
+SC_BAR = (-0.25, 1.39)          # TopMetal1 bar over a unit, centred on its 1.26 um plate
+SC_VIA4_X = 1.44                # on the plate's right rim, clear of the MIM
+SC_SLOTS = [-0.475 + 0.42 * slot for slot in range(6)]    # Metal4 tracks under a plate
+SC_TRACK = 0.2
+SC_LINE = 0.3                   # Metal3 collectors under the array
+
+# SWITCHES
+SC_SLICE_X = -28.0              # first trim slice
+SC_SLICE_PITCH = 3.4
+SC_WELL_TAP_GAP = 2.0           # between slices 2 and 3, for the well tie
+SC_PMOS_Y = -26.4               # trim PMOS row, bottom of Activ
+SC_NMOS_Y = SC_PMOS_Y - 2.2     # NMOS row; NW.d1 and two Metal2 buses between
+SC_EDGE_Y = SC_NMOS_Y - 4.2
 
 
-def sc_switch(top, width, x):
-    """An HV NMOS of one finger at L 0.6 um: source and drain centres and gate centre."""
-    device, transform = place(top, "nmosHV", {"w": f"{width}u", "l": "0.6u", "ng": "1"}, x, SC_ROW_Y)
+def sc_arrangement():
+    """Net of every array position: a capacitor's bottom-plate net, 'tap' or None for a hole.
+
+    Positions mirrored through the centre carry the same net, so every group's centroid is the
+    array's centre, and bit 0's single unit sits on it. Along a serpentine over one half of the
+    array each group takes the next position whenever it is furthest behind its share.
+    """
+    nets = {}
+
+    # holes and the inm tap
+    # Three positions at each corner and two above the tap stay empty, since 273 positions
+    # hold 257 units. The tap's neighbours are one f and one col unit, so its coupling
+    # leaves the gain at code 50 alone.
+    for sign_x in (-1, 1):
+        for sign_y in (-1, 1):
+            for column, row in ((SC_HALF_COLUMNS, SC_HALF_ROWS), (SC_HALF_COLUMNS - 1, SC_HALF_ROWS),
+                                (SC_HALF_COLUMNS, SC_HALF_ROWS - 1)):
+                nets[(sign_x * column, sign_y * row)] = None
+    for position in ((0, SC_HALF_ROWS), (0, SC_HALF_ROWS - 1), (0, 1 - SC_HALF_ROWS)):
+        nets[position] = None
+    nets[(0, -SC_HALF_ROWS)] = "tap"
+    nets[(0, 0)] = "plate0"
+    for position, net in (((-1, -SC_HALF_ROWS), "f"), ((1, -SC_HALF_ROWS), "col")):
+        nets[position] = nets[(-position[0], -position[1])] = net
+
+    # pairs left for each group
+    pairs = {net: count // 2 for net, count in SC_GROUPS}
+    for (column, row), net in nets.items():
+        if net in pairs and (row > 0 or (row == 0 and column > 0)):
+            pairs[net] -= 1
+
+    # serpentine over the upper half
+    order = []
+    for row in range(SC_HALF_ROWS, -1, -1):
+        columns = range(-SC_HALF_COLUMNS, SC_HALF_COLUMNS + 1)
+        for column in (columns if row % 2 == 0 else reversed(columns)):
+            if (row > 0 or column > 0) and (column, row) not in nets:
+                order.append((column, row))
+    total = sum(pairs.values())
+    assert total == len(order), (total, len(order))
+    placed = dict.fromkeys(pairs, 0)
+    for index, (column, row) in enumerate(order):
+        net = max(pairs, key=lambda name: (pairs[name] * (index + 1) / total - placed[name], -pairs[name]))
+        placed[net] += 1
+        nets[(column, row)] = nets[(-column, -row)] = net
+    return nets
+
+
+def sc_origin(column, row):
+    return column * SC_PITCH_X, row * SC_PITCH_Y
+
+
+def sc_slots(nets):
+    """Metal4 track of each net in each row. The tap's row leaves the two low slots to inm."""
+    slots = {}
+    for row in range(-SC_HALF_ROWS, SC_HALF_ROWS + 1):
+        present = sorted({net for (column, line), net in nets.items() if line == row and net not in (None, "tap")})
+        first = 2 if row == -SC_HALF_ROWS else 0
+        assert first + len(present) <= len(SC_SLOTS), (row, present)
+        for offset, net in enumerate(present):
+            slots[(net, row)] = SC_SLOTS[first + offset]
+    return slots
+
+
+def sc_transistor(top, name, width, x, y):
+    """An HV MOS of one finger at L 0.6 um: left and right strip centres and the gate centre."""
+    device, transform = place(top, name, {"w": f"{width}u", "l": "0.6u", "ng": "1"}, x, y)
     strips = sorted(shapes_of(device, transform, METAL1))
     left, right = [(s[0] + s[2]) / 2 for s in strips[:1] + strips[-1:]]
     gate = shapes_of(device, transform, GATPOLY)[0]
-    return left, right, (gate[0] + gate[2]) / 2, gate[1]
+    return left, right, (gate[0] + gate[2]) / 2
+
+
+def sc_gate_below(top, gate_x, row_y):
+    """Poly landing 0.6 um under the Activ, as for the auto-zero switches."""
+    box(top, GATPOLY, gate_x - 0.3, row_y - 0.84, gate_x + 0.3, row_y - 0.18)
+    poly_contact(top, gate_x, row_y - 0.6)
+    return row_y - 0.6
+
+
+def sc_gate_above(top, gate_x, row_y, width):
+    box(top, GATPOLY, gate_x - 0.3, row_y + width + 0.18, gate_x + 0.3, row_y + width + 0.84)
+    poly_contact(top, gate_x, row_y + width + 0.6)
+    return row_y + width + 0.6
 
 
 def draw_hinlog_sc(layout):
     top = layout.create_cell("hinlog_sc")
+    nets = sc_arrangement()
+    slots = sc_slots(nets)
+    unit = layout.create_cell("cmim", "SG13_dev", SC_UNIT)
+    assert unit is not None and not unit.bbox().empty()
+    mim_width, mim_length = 1.14, 1.145
+
+    def unit_at(x, y):
+        top.insert(db.CellInstArray(unit.cell_index(), db.Trans(um(x), um(y))))
 
     # CAPACITOR ARRAY
-    # Cin and Cf sit side by side in the middle row, ringed by dummy units
-    # whose plates are both on gnd, so LVS drops them as shorted devices.
-    columns, rows = 4, 3
-    active = {(1, 1): "cin", (2, 1): "cf"}
-    for column in range(columns):
-        for row in range(rows):
-            place(top, "cmim", {"w": f"{SC_UNIT}u", "l": f"{SC_UNIT}u"}, column * SC_PITCH, row * SC_PITCH)
+    for (column, row), net in nets.items():
+        x, y = sc_origin(column, row)
+        if net == "tap":
+            box(top, METAL5, x - SC_PLATE_RIM, y - SC_PLATE_RIM, x + mim_width + SC_PLATE_RIM,
+                y + mim_length + SC_PLATE_RIM)
+        elif net is not None:
+            unit_at(x, y)
 
-    # dummy ties
-    gap = SC_PITCH - SC_UNIT
-    middle = SC_UNIT / 2
-    half_strap = TOPMETAL1_WIDTH / 2
-    ring = [(c, r) for c in range(columns) for r in range(rows) if (c, r) not in active]
-    for column, row in ring:
-        if (column + 1, row) in ring:
-            x = column * SC_PITCH + SC_UNIT + gap / 2
-            y = row * SC_PITCH + middle
-            box(top, METAL5, x - gap / 2, y - half_strap, x + gap / 2, y + half_strap)
-            box(top, TOPMETAL1, x - gap / 2 - SC_TOP_INSET, y - half_strap, x + gap / 2 + SC_TOP_INSET, y + half_strap)
-            top_via(top, x, y)
-        if (column, row + 1) in ring:
-            x = column * SC_PITCH + middle
-            y = row * SC_PITCH + SC_UNIT + gap / 2
-            box(top, METAL5, x - half_strap, y - gap / 2, x + half_strap, y + gap / 2)
-            box(top, TOPMETAL1, x - half_strap, y - gap / 2 - SC_TOP_INSET, x + half_strap, y + gap / 2 + SC_TOP_INSET)
-            top_via(top, x, y)
+    # DUMMY RING
+    # Dummy units round the array with both plates on gnd, which LVS drops as shorted devices.
+    # One Metal5 frame joins their bottom plates and one TopMetal1 frame their top plates.
+    left = -SC_HALF_COLUMNS * SC_PITCH_X - SC_RING_X
+    right = SC_HALF_COLUMNS * SC_PITCH_X + SC_RING_X
+    bottom, above = sc_origin(0, -SC_HALF_ROWS - 1)[1], sc_origin(0, SC_HALF_ROWS + 1)[1]
+    ring_xs = [left] + [sc_origin(column, 0)[0] for column in range(-SC_HALF_COLUMNS, SC_HALF_COLUMNS + 1)] + [right]
+    ring_ys = [sc_origin(0, row)[1] for row in range(-SC_HALF_ROWS - 1, SC_HALF_ROWS + 2)]
+    for x in ring_xs:
+        unit_at(x, bottom)
+        unit_at(x, above)
+    for y in ring_ys[1:-1]:
+        unit_at(left, y)
+        unit_at(right, y)
+    outer = (left - SC_PLATE_RIM, bottom - SC_PLATE_RIM, right + mim_width + SC_PLATE_RIM,
+             above + mim_length + SC_PLATE_RIM)
+    for y in (bottom, above):
+        box(top, METAL5, outer[0], y - SC_PLATE_RIM, outer[2], y + mim_length + SC_PLATE_RIM)
+    for x in (left, right):
+        box(top, METAL5, x - SC_PLATE_RIM, outer[1], x + mim_width + SC_PLATE_RIM, outer[3])
 
-    # inm on the top plates
-    # One strap joins the two top plates at their lower edge and drops through
-    # a Metal5 island in the middle of the gap, so each unit sees the same strap.
-    centre_x = SC_PITCH + SC_UNIT + gap / 2
-    strap_y = SC_PITCH + SC_TOP_INSET + half_strap
-    box(top, TOPMETAL1, SC_PITCH + SC_UNIT - SC_TOP_INSET, strap_y - half_strap,
-        2 * SC_PITCH + SC_TOP_INSET, strap_y + half_strap)
-    top_via(top, centre_x, strap_y)
-    via(top, VIA4, centre_x, strap_y)
+    # gnd frame, flush with the dummies' plates on the side that faces the array
+    frame_left = (left - SC_TOP_RIM - 0.38, left + mim_width + SC_TOP_RIM)
+    frame_right = (right - SC_TOP_RIM, right + mim_width + SC_TOP_RIM + 0.38)
+    for y in (bottom, above):
+        box(top, TOPMETAL1, frame_left[0], y + SC_BAR[0], frame_right[1], y + SC_BAR[1])
+    for x1, x2 in (frame_left, frame_right):
+        box(top, TOPMETAL1, x1, bottom + SC_BAR[0], x2, above + SC_BAR[1])
+        for y in ring_ys[:-1]:
+            middle = (x1 + x2) / 2
+            box(top, TOPVIA1, middle - TOPVIA1_SIZE / 2, y + 2.01, middle + TOPVIA1_SIZE / 2, y + 2.43)
 
-    # bottom plates
-    # Taps sit on the outer rims, mirrored about the middle, to keep col and f
-    # away from the inm drop.
-    plate_y = SC_PITCH + middle
-    col_x = SC_PITCH - SC_PLATE_RIM / 2
-    f_x = 2 * SC_PITCH + SC_UNIT + SC_PLATE_RIM / 2
-    via(top, VIA4, col_x, plate_y)
-    via(top, VIA4, f_x, plate_y)
+    # INM STRAPS
+    # One TopMetal1 bar over each row and a spine over the middle column. inm leaves through
+    # the tap, a Metal5 plate in the bottom row that takes a TopVia1 and a Via4.
+    for row in range(-SC_HALF_ROWS, SC_HALF_ROWS + 1):
+        columns = [column for (column, line), net in nets.items() if line == row and net is not None]
+        y = sc_origin(0, row)[1]
+        box(top, TOPMETAL1, sc_origin(min(columns), 0)[0] - SC_TOP_RIM, y + SC_BAR[0],
+            sc_origin(max(columns), 0)[0] + mim_width + SC_TOP_RIM, y + SC_BAR[1])
+    box(top, TOPMETAL1, SC_BAR[0], sc_origin(0, -SC_HALF_ROWS)[1] + SC_BAR[0], SC_BAR[1],
+        sc_origin(0, SC_HALF_ROWS)[1] + SC_BAR[1])
+    tap_x, tap_y = sc_origin(0, -SC_HALF_ROWS)
+    centre = mim_width / 2
+    box(top, TOPVIA1, tap_x + centre - 0.21, tap_y + centre - 0.21, tap_x + centre + 0.21, tap_y + centre + 0.21)
+    cut(top, VIA4, tap_x + centre, tap_y + SC_SLOTS[0])
+
+    # BOTTOM PLATES
+    # Each plate drops through a Via4 on its rim to its net's Metal4 track in the row, under
+    # the plates and away from inm. The tracks end on Metal3 collectors that run down to the
+    # switches.
+    slice_x = [SC_SLICE_X + SC_SLICE_PITCH * bit + (SC_WELL_TAP_GAP if bit > 2 else 0) for bit in range(6)]
+    collector_x = {f"plate{bit}": x + 2.03 for bit, x in enumerate(slice_x)}
+    collector_x["col"] = -5.4
+    collector_x["f"] = 5.17
+    reach = {}
+    for (net, row), slot in slots.items():
+        y = sc_origin(0, row)[1] + slot
+        xs = [sc_origin(column, 0)[0] + SC_VIA4_X for (column, line), name in nets.items()
+              if line == row and name == net]
+        for x in xs:
+            cut(top, VIA4, x, y)
+        x1 = min(xs + [collector_x[net]]) - 0.145
+        x2 = max(xs + [collector_x[net]]) + 0.145
+        if x2 - x1 < 0.8:
+            x2 = x1 + 0.8
+        hline(top, METAL4, x1, x2, y, SC_TRACK)
+        cut(top, VIA3, collector_x[net], y)
+        reach[net] = max(reach.get(net, y), y)
 
     # SWITCHES
-    dummy = sc_switch(top, 0.45, 15.15)   # below half of s1, see the comment in ip/hinlog_sc.sp
-    s1 = sc_switch(top, 1.0, 17.45)
-    s3 = sc_switch(top, 1.0, 20.4)
-    s2 = sc_switch(top, 1.0, 22.8)
-    box(top, THICK_OXIDE, 14.88, SC_ROW_Y - 1.2, 24.35, SC_ROW_Y + 1.52)
+    # Trim slices from the left, one per bit: tr (vref to plate) and tn (plate to col) in
+    # the NMOS row, tp (plate to col) above tn in the well.
+    nmos_y, pmos_y = SC_NMOS_Y, SC_PMOS_Y
+    vref_y = nmos_y + 1.0
+    col_y = nmos_y + 1.65
+    jog_y = nmos_y + 1.3
+    landing_y = pmos_y + 1.9
+    edge = SC_EDGE_Y
+    ports = {}
+    for bit, x0 in enumerate(slice_x):
+        tr = sc_transistor(top, "nmosHV", 0.6, x0, nmos_y)
+        tn = sc_transistor(top, "nmosHV", 0.6, x0 + 1.88, nmos_y)
+        tp = sc_transistor(top, "pmosHV", 0.6, x0 + 1.88, pmos_y)
 
-    # source and drain risers
-    bar_y = SC_ROW_Y + 1.65
-    for left, right, _, _ in (dummy, s1, s3, s2):
-        for x in (left, right):
-            box(top, METAL1, x - 0.1, SC_ROW_Y, x + 0.1, bar_y + 0.15)
+        # sources and drains
+        vline(top, METAL1, tr[0], nmos_y, vref_y, 0.2)
+        via(top, VIA1, tr[0], vref_y)
+        vline(top, METAL1, tr[1], nmos_y, jog_y + 0.1, 0.2)
+        hline(top, METAL1, tr[1] - 0.1, tn[0] + 0.1, jog_y, 0.2)
+        vline(top, METAL1, tn[0], nmos_y, landing_y, 0.2)
+        via_stack(top, tn[0], landing_y)
+        vline(top, METAL1, tn[1], nmos_y, pmos_y + 0.6, 0.2)
+        via(top, VIA1, tn[1], col_y)
+
+        # gates: trim on tn, trim_bar on tr and tp
+        bar = sc_gate_below(top, tr[2], nmos_y)
+        via_stack(top, tr[2], bar)
+        gate = sc_gate_below(top, tn[2], nmos_y)
+        via_stack(top, tn[2], gate)
+        vline(top, METAL3, tn[2], edge, gate, 0.39)
+        upper = sc_gate_above(top, tp[2], pmos_y, 0.6)
+        via(top, VIA1, tp[2], upper)
+        hline(top, METAL2, tr[2] - 0.195, tp[2] + 0.195, upper, 0.3)
+        via(top, VIA2, tr[2], upper)
+        vline(top, METAL3, tr[2], edge, upper, 0.39)
+        ports[f"trim{bit}"] = tn[2]
+        ports[f"trim{bit}_bar"] = tr[2]
+
+        # plate collector
+        vline(top, METAL3, tn[0], landing_y, reach[f"plate{bit}"] + 0.145, SC_LINE)
+    first_vref, first_col = SC_SLICE_X + 0.15, SC_SLICE_X + 3.01
+
+    # vdd well and its tie
+    tie_x = (slice_x[2] + 3.16 + slice_x[3] + 1.88) / 2
+    tie_y = pmos_y + 0.3
+    box(top, NWELL, slice_x[0] + 1.26, pmos_y - 0.82, slice_x[-1] + 3.78, pmos_y + 1.42)
+    ntap(top, tie_x, tie_y)
+    via_stack(top, tie_x, tie_y)
+    vline(top, METAL3, tie_x, edge, tie_y, 0.39)
+    ports["vdd"] = tie_x
+
+    # col
+    hline(top, METAL2, first_col - 0.195, collector_x["col"] + 0.195, col_y, 0.39)
+    via(top, VIA2, collector_x["col"], col_y)
+    vline(top, METAL3, collector_x["col"], edge, reach["col"] + 0.145, SC_LINE)
+    ports["col"] = collector_x["col"]
+
+    # AUTO-ZERO AND AMPLIFY SWITCHES
+    # The same row as the old cell, with S1's inm strip under the tap.
+    dummy = sc_transistor(top, "nmosHV", 0.45, -1.88, nmos_y)   # below half of s1, see ip/hinlog_sc.sp
+    s1 = sc_transistor(top, "nmosHV", 1.0, 0.42, nmos_y)
+    s3 = sc_transistor(top, "nmosHV", 1.0, 3.37, nmos_y)
+    s2 = sc_transistor(top, "nmosHV", 1.0, 5.77, nmos_y)
+    bar_y = nmos_y + 1.65
+    for device in (dummy, s1, s3, s2):
+        for x in device[:2]:
+            vline(top, METAL1, x, nmos_y, bar_y + 0.15, 0.2)
 
     # gates
-    az_y = SC_ROW_Y - 1.6
-    amp_y = SC_ROW_Y - 2.4
-    for (_, _, gate_x, gate_bottom), bar in ((dummy, amp_y), (s1, az_y), (s3, amp_y), (s2, az_y)):
-        box(top, GATPOLY, gate_x - 0.3, SC_ROW_Y - 0.84, gate_x + 0.3, gate_bottom)
-        poly_contact(top, gate_x, SC_ROW_Y - 0.6)
-        vline(top, METAL1, gate_x, bar, SC_ROW_Y - 0.6, 0.32)
-        via(top, VIA1, gate_x, bar)
+    az_y = nmos_y - 1.6
+    amp_y = nmos_y - 2.4
+    for device, line in ((dummy, amp_y), (s1, az_y), (s3, amp_y), (s2, az_y)):
+        gate = sc_gate_below(top, device[2], nmos_y)
+        vline(top, METAL1, device[2], line, gate, 0.32)
+        via(top, VIA1, device[2], line)
+    az_x = 8.0
+    hline(top, METAL2, s1[2] - 0.2, az_x + 0.2, az_y, 0.3)
+    via(top, VIA2, az_x, az_y)
+    vline(top, METAL3, az_x, edge, az_y, 0.39)
+    hline(top, METAL2, dummy[2] - 0.2, s3[2] + 0.2, amp_y, 0.3)
+    via(top, VIA2, s3[2], amp_y)
+    vline(top, METAL3, s3[2], edge, amp_y, 0.39)
+    ports["az"], ports["amp"] = az_x, s3[2]
 
-    # ROUTING
-    inm_port_x = 14.0
-    out_x = 19.5
-    f_stack_x = 22.2
-    stack_y = SC_ROW_Y + 2.6
-    az_x = 25.0
-    gnd_x = SC_UNIT + gap / 2
-
-    # inm
+    # inm: the tap's Metal4 drop onto S1, and the port left of the dummy
+    inm_port_x = -3.03
     hline(top, METAL1, inm_port_x - 0.2, s1[0] + 0.1, bar_y, 0.3)
-    vline(top, METAL1, centre_x, bar_y, stack_y, 0.2)
-    via_stack(top, centre_x, stack_y)
-    via(top, VIA3, centre_x, stack_y)
-    vline(top, METAL4, centre_x, stack_y, strap_y, 0.3)
+    via_stack(top, s1[0], bar_y)
+    via(top, VIA3, s1[0], bar_y)
+    vline(top, METAL4, s1[0], bar_y - 0.195, tap_y + SC_SLOTS[0] + 0.145, 0.3)
     via_stack(top, inm_port_x, bar_y)
-    vline(top, METAL3, inm_port_x, SC_EDGE_Y, bar_y, 0.39)
+    vline(top, METAL3, inm_port_x, edge, bar_y, 0.39)
+    ports["inm"] = inm_port_x
 
     # out
+    out_x = 2.47
     hline(top, METAL1, s1[1] - 0.1, s3[0] + 0.1, bar_y, 0.3)
     via_stack(top, out_x, bar_y)
-    vline(top, METAL3, out_x, SC_EDGE_Y, bar_y, 0.39)
+    vline(top, METAL3, out_x, edge, bar_y, 0.39)
+    ports["out"] = out_x
 
     # f
     hline(top, METAL1, s3[1] - 0.1, s2[0] + 0.1, bar_y, 0.3)
-    vline(top, METAL1, f_stack_x, bar_y, stack_y, 0.2)
-    via_stack(top, f_stack_x, stack_y)
-    via(top, VIA3, f_stack_x, stack_y)
-    hline(top, METAL4, f_stack_x, f_x, stack_y, 0.3)
-    vline(top, METAL4, f_x, stack_y, plate_y, 0.3)
+    via_stack(top, collector_x["f"], bar_y)
+    vline(top, METAL3, collector_x["f"], bar_y, reach["f"] + 0.145, SC_LINE)
 
-    # vref
-    via_stack(top, s2[1], bar_y)
-    vline(top, METAL3, s2[1], SC_EDGE_Y, bar_y, 0.39)
+    # vref, along the trim slices to S2
+    hline(top, METAL2, first_vref - 0.195, s2[1] + 0.195, vref_y, 0.39)
+    via(top, VIA1, s2[1], vref_y)
+    via(top, VIA2, s2[1], vref_y)
+    vline(top, METAL3, s2[1], edge, vref_y, 0.39)
+    ports["vref"] = s2[1]
 
-    # az and amp
-    hline(top, METAL2, s1[2] - 0.2, az_x + 0.2, az_y, 0.3)
-    via(top, VIA2, az_x, az_y)
-    vline(top, METAL3, az_x, SC_EDGE_Y, az_y, 0.39)
-    hline(top, METAL2, dummy[2] - 0.2, s3[2] + 0.2, amp_y, 0.3)
-    via(top, VIA2, s3[2], amp_y)
-    vline(top, METAL3, s3[2], SC_EDGE_Y, amp_y, 0.39)
+    # GND
+    # The dummy frame drops at its lower left corner onto the first substrate tie. A second
+    # tie between the slices and S1 keeps every NMOS within 20 um of one (LU.b).
+    gnd_x = left + mim_width / 2
+    gnd_y = nmos_y - 3.2
+    second_tie = -4.3
+    cut(top, VIA4, gnd_x, bottom - 0.4)
+    via(top, VIA3, gnd_x, bottom - 0.4)
+    vline(top, METAL3, gnd_x, edge, bottom - 0.4, 0.39)
+    for x in (gnd_x, second_tie):
+        ptap(top, x, gnd_y)
+        via(top, VIA1, x, gnd_y)
+    via(top, VIA2, gnd_x, gnd_y)
+    hline(top, METAL2, gnd_x, second_tie, gnd_y, 0.39)
+    ports["gnd"] = gnd_x
 
-    # col
-    hline(top, METAL4, SC_EDGE_X, col_x, plate_y, 0.3)
-    via(top, VIA3, SC_EDGE_X + 0.3, plate_y)
-
-    # gnd: substrate tap and the dummy ring
-    place(top, "ptap1", {"w": "1u", "l": "1u"}, gnd_x - 0.5, SC_ROW_Y)
-    via_stack(top, gnd_x, SC_ROW_Y + 0.5)
-    ring_y = middle
-    via(top, VIA3, gnd_x, ring_y)
-    via(top, VIA4, gnd_x, ring_y)
-    vline(top, METAL3, gnd_x, SC_EDGE_Y, ring_y, 0.39)
+    # One thick-oxide region over all switches and ties.
+    box(top, THICK_OXIDE, gnd_x - 0.85, edge, az_x + 0.7, pmos_y + 1.7)
 
     # PORTS
-    pin(top, METAL3, "col", SC_EDGE_X, plate_y - 0.3, SC_EDGE_X + 0.6, plate_y + 0.3)
-    for name, x in (("inm", inm_port_x), ("out", out_x), ("vref", s2[1]), ("az", az_x),
-                    ("amp", s3[2]), ("gnd", gnd_x)):
-        pin(top, METAL3, name, x - 0.195, SC_EDGE_Y, x + 0.195, SC_EDGE_Y + 0.6)
+    for name, x in ports.items():
+        pin(top, METAL3, name, x - 0.195, edge, x + 0.195, edge + 0.6)
 
     return top
 
