@@ -403,9 +403,10 @@ SC_PLATE_RIM = 0.6              # Metal5 beyond MIM
 SC_TOP_RIM = 0.06               # the PCell's TopMetal1 beyond MIM
 SC_BAR = (-0.25, 1.39)          # TopMetal1 bar over a unit, centred on its 1.26 um plate
 SC_VIA4_X = 1.44                # on the plate's right rim, clear of the MIM
-SC_SLOTS = [-0.475 + 0.42 * slot for slot in range(6)]    # Metal4 tracks under a plate
+SC_SLOTS = [-0.475 + 0.42 * slot for slot in range(6)]    # tracks under a plate
 SC_TRACK = 0.2
-SC_LINE = 0.3                   # Metal3 collectors under the array
+SC_PAD = 0.72                   # Metal3 or Metal4 landing of a via, 0.2 um tall (Mn.d)
+SC_LINE = 0.3                   # Metal2 collectors under the array
 
 # SWITCHES
 SC_SLICE_X = -28.0              # first trim slice
@@ -469,14 +470,24 @@ def sc_origin(column, row):
 
 
 def sc_slots(nets):
-    """Metal4 track of each net in each row. The tap's row leaves the two low slots to inm."""
+    """Slot of each net's track in each row. The tap's row leaves the two low slots to inm.
+
+    f and col take the outer slots, so each has one neighbour on either layer, and the trim
+    plates, with few units and so few Metal4 landings, go between them.
+    """
     slots = {}
     for row in range(-SC_HALF_ROWS, SC_HALF_ROWS + 1):
-        present = sorted({net for (column, line), net in nets.items() if line == row and net not in (None, "tap")})
+        present = {net for (column, line), net in nets.items() if line == row and net not in (None, "tap")}
         first = 2 if row == -SC_HALF_ROWS else 0
-        assert first + len(present) <= len(SC_SLOTS), (row, present)
-        for offset, net in enumerate(present):
-            slots[(net, row)] = SC_SLOTS[first + offset]
+        if "f" in present:
+            slots[("f", row)] = first
+        if "col" in present:
+            slots[("col", row)] = len(SC_SLOTS) - 1
+        free = [slot for slot in (1, 3, 2, 4) if slot > first]
+        plates = sorted(present - {"f", "col"}, reverse=True)
+        assert len(plates) <= len(free), (row, present)
+        for net, slot in zip(plates, free):
+            slots[(net, row)] = slot
     return slots
 
 
@@ -570,26 +581,35 @@ def draw_hinlog_sc(layout):
     cut(top, VIA4, tap_x + centre, tap_y + SC_SLOTS[0])
 
     # BOTTOM PLATES
-    # Each plate drops through a Via4 on its rim to its net's Metal4 track in the row, under
-    # the plates and away from inm. The tracks end on Metal3 collectors that run down to the
-    # switches.
+    # Each plate drops through a Via4 on its rim to its net's track in the row, under the
+    # plates and away from inm. Slots alternate between Metal4 and Metal3, because tracks side
+    # by side on one layer 0.22 um apart coupled f to col by 196 fF. The tracks end on Metal2
+    # collectors that run down to the switches.
     slice_x = [SC_SLICE_X + SC_SLICE_PITCH * bit + (SC_WELL_TAP_GAP if bit > 2 else 0) for bit in range(6)]
     collector_x = {f"plate{bit}": x + 2.03 for bit, x in enumerate(slice_x)}
     collector_x["col"] = -5.4
     collector_x["f"] = 5.17
     reach = {}
     for (net, row), slot in slots.items():
-        y = sc_origin(0, row)[1] + slot
+        y = sc_origin(0, row)[1] + SC_SLOTS[slot]
+        metal = METAL4 if slot % 2 == 0 else METAL3
         xs = [sc_origin(column, 0)[0] + SC_VIA4_X for (column, line), name in nets.items()
               if line == row and name == net]
         for x in xs:
             cut(top, VIA4, x, y)
-        x1 = min(xs + [collector_x[net]]) - 0.145
-        x2 = max(xs + [collector_x[net]]) + 0.145
+            if metal == METAL3:
+                hline(top, METAL4, x - SC_PAD / 2, x + SC_PAD / 2, y, SC_TRACK)
+                cut(top, VIA3, x, y)
+        end = collector_x[net]
+        x1 = min(xs + [end]) - 0.145
+        x2 = max(xs + [end]) + 0.145
         if x2 - x1 < 0.8:
             x2 = x1 + 0.8
-        hline(top, METAL4, x1, x2, y, SC_TRACK)
-        cut(top, VIA3, collector_x[net], y)
+        hline(top, metal, x1, x2, y, SC_TRACK)
+        if metal == METAL4:
+            cut(top, VIA3, end, y)
+            hline(top, METAL3, end - SC_PAD / 2, end + SC_PAD / 2, y, SC_TRACK)
+        cut(top, VIA2, end, y)
         reach[net] = max(reach.get(net, y), y)
 
     # SWITCHES
@@ -632,7 +652,7 @@ def draw_hinlog_sc(layout):
         ports[f"trim{bit}_bar"] = tr[2]
 
         # plate collector
-        vline(top, METAL3, tn[0], landing_y, reach[f"plate{bit}"] + 0.145, SC_LINE)
+        vline(top, METAL2, tn[0], landing_y, reach[f"plate{bit}"] + 0.145, SC_LINE)
     first_vref, first_col = SC_SLICE_X + 0.15, SC_SLICE_X + 3.01
 
     # vdd well and its tie
@@ -647,7 +667,8 @@ def draw_hinlog_sc(layout):
     # col
     hline(top, METAL2, first_col - 0.195, collector_x["col"] + 0.195, col_y, 0.39)
     via(top, VIA2, collector_x["col"], col_y)
-    vline(top, METAL3, collector_x["col"], edge, reach["col"] + 0.145, SC_LINE)
+    vline(top, METAL3, collector_x["col"], edge, col_y, 0.39)
+    vline(top, METAL2, collector_x["col"], col_y, reach["col"] + 0.145, SC_LINE)
     ports["col"] = collector_x["col"]
 
     # AUTO-ZERO AND AMPLIFY SWITCHES
@@ -697,7 +718,7 @@ def draw_hinlog_sc(layout):
     # f
     hline(top, METAL1, s3[1] - 0.1, s2[0] + 0.1, bar_y, 0.3)
     via_stack(top, collector_x["f"], bar_y)
-    vline(top, METAL3, collector_x["f"], bar_y, reach["f"] + 0.145, SC_LINE)
+    vline(top, METAL2, collector_x["f"], bar_y, reach["f"] + 0.145, SC_LINE)
 
     # vref, along the trim slices to S2
     hline(top, METAL2, first_vref - 0.195, s2[1] + 0.195, vref_y, 0.39)
