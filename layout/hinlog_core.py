@@ -394,7 +394,7 @@ def draw_hinlog_ota(layout):
 SC_UNIT = {"w": "1.14u", "l": "1.145u"}
 SC_PITCH_X = 2.6                # Metal5 plates 0.26 apart (Mn.e)
 SC_PITCH_Y = 3.3                # TopMetal1 bars 1.64 wide and 1.66 apart
-SC_RING_X = 2.92                # unit plates only 1.34 apart would break TM1.b against a dummy's
+SC_RING_X = 2.92                # dummy columns further out, to keep the gnd frame 1.66 um from the inm bars
 SC_HALF_COLUMNS = 10
 SC_HALF_ROWS = 6
 SC_GROUPS = (("f", 122), ("col", 72), ("plate5", 32), ("plate4", 16), ("plate3", 8), ("plate2", 4),
@@ -427,9 +427,9 @@ def sc_arrangement():
     nets = {}
 
     # holes and the inm tap
-    # Three positions at each corner and two above the tap stay empty, since 273 positions
-    # hold 257 units. The tap's neighbours are one f and one col unit, so its coupling
-    # leaves the gain at code 50 alone.
+    # 273 positions hold 257 units. Three positions at each corner stay empty, and so do the
+    # tap's mirror image and the position next to each of the two. The tap's neighbours are
+    # one f and one col unit, so its coupling leaves the gain at code 50 alone.
     for sign_x in (-1, 1):
         for sign_y in (-1, 1):
             for column, row in ((SC_HALF_COLUMNS, SC_HALF_ROWS), (SC_HALF_COLUMNS - 1, SC_HALF_ROWS),
@@ -638,8 +638,8 @@ def draw_hinlog_sc(layout):
         via(top, VIA1, tn[1], col_y)
 
         # gates: trim on tn, trim_bar on tr and tp
-        bar = sc_gate_below(top, tr[2], nmos_y)
-        via_stack(top, tr[2], bar)
+        lower = sc_gate_below(top, tr[2], nmos_y)
+        via_stack(top, tr[2], lower)
         gate = sc_gate_below(top, tn[2], nmos_y)
         via_stack(top, tn[2], gate)
         vline(top, METAL3, tn[2], edge, gate, 0.39)
@@ -672,7 +672,7 @@ def draw_hinlog_sc(layout):
     ports["col"] = collector_x["col"]
 
     # AUTO-ZERO AND AMPLIFY SWITCHES
-    # The same row as the old cell, with S1's inm strip under the tap.
+    # The dummy, S1, S3 and S2 in the NMOS row, S1's inm strip under the tap.
     dummy = sc_transistor(top, "nmosHV", 0.45, -1.88, nmos_y)   # below half of s1, see ip/hinlog_sc.sp
     s1 = sc_transistor(top, "nmosHV", 1.0, 0.42, nmos_y)
     s3 = sc_transistor(top, "nmosHV", 1.0, 3.37, nmos_y)
