@@ -145,7 +145,7 @@ match and a row simulated on the extraction at the three corners):
 | cell | size (um) | row on the cell, extracted, over the three corners | limit |
 |---|---|---|---|
 | hinlog_ota | 31.0 x 32.4 | open-loop gain 76.2 to 76.9 dB | at least 60 dB |
-| hinlog_sc | 37.3 x 36.9 | Cin/Cf 0.998 | 0.98 to 1.02 |
+| hinlog_sc | 60.2 x 57.6 | Cin/Cf 1.002 at code 50 (`signoff run signoff/hinlog_sc.toml` on ae46f5d) | 0.98 to 1.02 |
 | hinlog_pix2 | 18.0 x 16.0 | pd slope 54.3 to 67.5 mV/dec | 50 to 72 mV/dec |
 | hinlog_sink | 15.4 x 7.9 | current 0.984 to 1.001 uA; compliance 203 to 222 mV | 0.95 to 1.05 uA; at most 300 mV |
 | hinlog_cal | 42.6 x 15.6 | current 100.1 to 102.2 nA | 90 to 110 nA |
