@@ -14,7 +14,7 @@ module hinlog_col #(
     parameter real SF_GAIN   = 0.85606,       // follower gain at PD0
     parameter real SF_CURV   = -1.48e-3,      // 1/V, follower's second-order term
     parameter real ICAL      = 100.69e-9,     // A
-    parameter real CIN_CF    = 0.99394,       // Cin/Cf with the wiring on inm; 0.971 while the OTA's inm and out lines ran side by side
+    parameter real CIN_CF    = 0.99394,       // Cin/Cf at code 50 with the wiring on inm; 0.971 while the OTA's inm and out lines ran side by side
     parameter real A0        = 6868.0,        // OTA DC gain
     parameter real OFFSET    = 0.410e-3,      // V, held-output offset from switch injection
     parameter real TAU_AMP   = 49.34e-9,      // s, closed-loop settling
@@ -25,12 +25,32 @@ module hinlog_col #(
     input  logic        az,
     input  logic        amp,
     input  logic        calen,
+    input  logic [5:0]  trim_code,     // unit code, from the sequencer
     output real         col,
     output real         out
 );
 
     localparam real IDARK = 0.5e-12 * 2.0 ** ((TEMP_C - 70.0) / 8.0);  // bench photodiode
-    localparam real GAIN  = CIN_CF / (1.0 + (1.0 + CIN_CF) / A0);
+
+    // CLOSED-LOOP GAIN
+    // The code's units switch between col and vref but never leave inm, so the loop's
+    // feedback factor is the same at every code and only the input side scales.
+    localparam int  CF_UNITS   = 122;
+    localparam int  CIN_UNITS  = 72;       // fixed part of Cin
+    localparam int  TRIM_UNITS = 63;       // six binary trim bits
+    localparam int  CODE_ZERO  = 50;       // unit code of the signed-off gain
+    localparam real NOISE_GAIN = real'(CF_UNITS + CIN_UNITS + TRIM_UNITS) / CF_UNITS;
+
+    function automatic real gain_at(input int code);
+        real input_side;
+        input_side = CIN_CF * real'(CF_UNITS + code - CODE_ZERO) / CF_UNITS;
+        return input_side / (1.0 + NOISE_GAIN / A0);
+    endfunction
+
+    // A gate-level sequencer leaves the code unknown until reset, while az holds out.
+    function automatic real gain_now();
+        return $isunknown(trim_code) ? gain_at(CODE_ZERO) : gain_at(int'(trim_code));
+    endfunction
 
     // PIXEL LAW
     // Weak-inversion load with its gate and drain at vdd, EKV to first order in
@@ -59,7 +79,7 @@ module hinlog_col #(
         dark_level = pd_level(photocurrent + IDARK);
         signal     = pd_relax(dark_level + KICK, photocurrent + IDARK, az_seconds);
         calibrated = pd_level(photocurrent + IDARK + ICAL);
-        return OFFSET + GAIN * (follower(signal) - follower(calibrated));
+        return OFFSET + gain_now() * (follower(signal) - follower(calibrated));
     endfunction
 
     // PIXEL STATE
@@ -140,7 +160,7 @@ module hinlog_col #(
             sampled = col;
             target  = VREF;
         end else if (amp) begin
-            target = VREF + OFFSET + GAIN * (sampled - col);
+            target = VREF + OFFSET + gain_now() * (sampled - col);
         end else begin
             target = out;      // open loop for the non-overlap gap
         end

@@ -10,7 +10,7 @@ module hinlog_model_tb;
     logic [31:0] sel, cal;
     logic        az, amp, calen, valid;
     logic        trim_load = 1'b0;
-    logic [5:0]  trim = 6'd0;
+    logic [5:0]  trim = 6'd0;           // signed steps
     logic [5:0]  trim_code;
     real         col, out;
 
@@ -44,25 +44,40 @@ module hinlog_model_tb;
         $fclose(handle);
     end
 
-    // RESET
+    // RESET AND TRIM
+    // +trim=N loads N signed steps in the first frame, which still runs at trim 0, so the
+    // lines are then read from the second frame on.
+    int trim_steps;
+    bit trimmed;
+
     initial begin
+        trimmed = $value$plusargs("trim=%d", trim_steps);
         #(4.0 * PERIOD) rst_n = 1'b1;
+        if (trimmed) begin
+            trim = 6'(trim_steps);
+            #(10.0 * PERIOD) trim_load = 1'b1;
+            #(3.0 * PERIOD) trim_load = 1'b0;
+        end
     end
 
     // HELD OUTPUTS
     // Each line is found by its select edge; the output is read at cycle 15 less
     // 1 ns and again at cycle 63 less 1 ns.
     int line = 0;
+    int skipped = 0;
 
     task automatic read_line(input int row);
         real held, late;
         #(15.0 * PERIOD - 1.0) held = out - column.VREF;
+        $display("code %0d %0d", row, trim_code);
         #(48.0 * PERIOD) late = out - column.VREF;
         $display("held %0d %.6e %.9f %.9f", row, column.photo[row], held, late);
     endtask
 
     always @(sel) begin
-        if ($onehot(sel)) begin
+        if ($onehot(sel) && trimmed && skipped < 32) begin
+            skipped++;
+        end else if ($onehot(sel)) begin
             $display("start %0d %.3f", $clog2(sel), $realtime);
             fork
                 read_line($clog2(sel));

@@ -23,6 +23,7 @@ module hinlog_seq_model_tb;
 
     int errors = 0;
     int held_checks = 0;
+    int trimmed_checks = 0;
     int valid_lines = 0;
 
     task automatic error(input string what);
@@ -70,6 +71,7 @@ module hinlog_seq_model_tb;
         expected = column.held_expected(column.photo[row], 5.0 * PERIOD * 1e-9);
         got      = out - column.VREF;
         held_checks++;
+        if (trim_code != 6'd50) trimmed_checks++;
         if (!(got - expected <= TOLERANCE && expected - got <= TOLERANCE))
             error($sformatf("row %0d %s: held %.2f mV, expected %.2f mV", row, when,
                             got * 1e3, expected * 1e3));
@@ -100,11 +102,26 @@ module hinlog_seq_model_tb;
         #(13.0 * 64.0 * PERIOD + 30.25 * PERIOD) rst_n = 1'b0;
         #(3.0 * PERIOD) rst_n = 1'b1;
 
-        // TWO MORE FRAMES
-        #(2.0 * FRAME_LINES * 64.0 * PERIOD + 20.0 * PERIOD);
+        // TWO MORE FRAMES, THE LAST AT THE LOWEST CODE
+        #(20.0 * PERIOD) trim = -6'sd21;
+        trim_load = 1'b1;
+        #(3.0 * PERIOD) trim_load = 1'b0;
+        #(2.0 * FRAME_LINES * 64.0 * PERIOD - 3.0 * PERIOD);
+
+        // GAIN LAW
+        // The code scales the input side only: unit codes 29 and 63 give 101/122 and
+        // 135/122 of the gain at code 50.
+        if (column.gain_at(29) / column.gain_at(50) - 101.0 / 122.0 > 1e-12 ||
+            101.0 / 122.0 - column.gain_at(29) / column.gain_at(50) > 1e-12)
+            error($sformatf("gain at code 29 is %.9f of code 50", column.gain_at(29) / column.gain_at(50)));
+        if (column.gain_at(63) / column.gain_at(50) - 135.0 / 122.0 > 1e-12 ||
+            135.0 / 122.0 - column.gain_at(63) / column.gain_at(50) > 1e-12)
+            error($sformatf("gain at code 63 is %.9f of code 50", column.gain_at(63) / column.gain_at(50)));
+        if (trimmed_checks == 0) error("no held output was checked at a trimmed code");
 
         if (valid_lines == 0) error("valid never rose");
         $display("held_checks = %0d", held_checks);
+        $display("trimmed_checks = %0d", trimmed_checks);
         $display("valid_lines = %0d", valid_lines);
         $display("errors = %0d", errors);
         if (errors != 0 && !$test$plusargs("figures_only")) $fatal(1, "sequencer bench around the model failed");
