@@ -62,6 +62,7 @@ let sig2 = tline2 + 5*tclk - 1e-9
 let held2 = tline2 + 15*tclk - 1e-9
 let step1 = tstep + 100e-9
 let step2 = tstep + 200e-9
+let middle = tstep + 5*tclk
 let final = tstep + 10*tclk
 let out_ref = v(out) - v(vref)
 meas tran m_col_sig1 find v(col) at=$&sig1
@@ -72,6 +73,7 @@ meas tran m_col_cal2 find v(col) at=$&held2
 meas tran m_out_held2 find out_ref at=$&held2
 meas tran m_out_step1 find out_ref at=$&step1
 meas tran m_out_step2 find out_ref at=$&step2
+meas tran m_out_middle find out_ref at=$&middle
 meas tran m_out_final find out_ref at=$&final
 echo "col_sig1 = $&m_col_sig1"
 echo "col_cal1 = $&m_col_cal1"
@@ -81,6 +83,7 @@ echo "col_cal2 = $&m_col_cal2"
 echo "out_held2 = $&m_out_held2"
 echo "out_step1 = $&m_out_step1"
 echo "out_step2 = $&m_out_step2"
+echo "out_middle = $&m_out_middle"
 echo "out_final = $&m_out_final"
 .endc
 .end

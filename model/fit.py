@@ -17,6 +17,16 @@ ROWS = [1e-11 * 10 ** (k / 2) for k in range(7)]      # resp's seven rows
 IDLE_LIGHT = 1e-9
 TRIM_LINES = [f"trim{bit}" for bit in range(6)] + [f"trim{bit}_bar" for bit in range(6)]
 
+# CAPACITOR UNITS
+# Every unit of the code stays on inm, to col or to vref, so the loop's noise gain
+# does not move with the code.
+CF_UNITS = 122
+CIN_UNITS = 72
+TRIM_UNITS = 63
+CODE_ZERO = 50
+CODE_ENDS = (29, 63)       # the sequencer's clamp, trim -21 and +13
+NOISE_GAIN = (CF_UNITS + CIN_UNITS + TRIM_UNITS) / CF_UNITS
+
 
 class FitError(RuntimeError):
     pass
@@ -105,11 +115,54 @@ def relax(start, level, current, cpd, nut, seconds):
     return level + nut * math.log(1.0 + (math.exp((start - level) / nut) - 1.0) * math.exp(-seconds / tau))
 
 
+def nominal_gain(code):
+    """Gain at a unit code relative to code 50."""
+    return (CF_UNITS + code - CODE_ZERO) / CF_UNITS
+
+
+def cin_cf_from_gain(gain, a0):
+    """Cin/Cf at code 50 from the closed-loop gain, the inverse of the model's gain_at."""
+    return gain * (1 + NOISE_GAIN / a0)
+
+
+def gain_law_deviation_pct(gain, gain_zero, code):
+    """Closed-loop gain at a code against its nominal share of the gain at code 50."""
+    return 100 * (gain / gain_zero / nominal_gain(code) - 1)
+
+
+def settling_tau(times, outputs, middle, final):
+    """Time constant of a small step from two early outputs.
+
+    times and outputs are the two early (time, output) samples; middle and final are
+    (time, output) samples long after the step, and the straight line through them is
+    taken as the settled output, so a slow drift of the held output does not enter.
+    """
+    (t_middle, v_middle), (t_final, v_final) = middle, final
+    drift = (v_final - v_middle) / (t_final - t_middle)
+    errors = [v_final + drift * (time - t_final) - value for time, value in zip(times, outputs)]
+    if errors[0] * errors[1] <= 0 or abs(errors[1]) >= abs(errors[0]):
+        raise FitError(f"small-step settling not exponential: {errors[0]}, {errors[1]}")
+    return (times[1] - times[0]) / math.log(errors[0] / errors[1])
+
+
 def dark_current(temp):
     return 0.5e-12 * 2 ** ((temp - 70.0) / 8.0)
 
 
 # SIMULATION
+def at_code(text, include, code):
+    """A deck with its trim-line include written out at a unit code."""
+    lead = f".include {include}"
+    if text.count(lead + "\n") != 1:
+        raise FitError(f"deck does not include {include} once")
+    lines = (ROOT / include).read_text()
+    default = f".param trim_code={CODE_ZERO}\n"
+    if lines.count(default) != 1:
+        raise FitError(f"{include} does not set trim_code once")
+    lines = lines.replace(default, f".param trim_code={code}\n")
+    return text.replace(lead + "\n", f"* {include} at unit code {code}\n{lines}")
+
+
 class Run:
     def __init__(self, folder):
         self.folder = pathlib.Path(folder)
@@ -171,22 +224,15 @@ def block_fit(run, temp):
     predicted = relax(kick["pdb_pre"] + kick_v, kick["pdb_pre"], 0.5e-9 + dark, cpd, nut, az_time)
     decay_error = predicted - kick["pdb_az"]
 
-    cds = run.spice("cds_step.sp", (MODEL / "cds_step.sp").read_text(),
-                    ["col_sig1", "col_cal1", "out_held1", "col_sig2", "col_cal2", "out_held2",
-                     "out_step1", "out_step2", "out_final"])
-    step1 = cds["col_sig1"] - cds["col_cal1"]
-    step2 = cds["col_sig2"] - cds["col_cal2"]
-    gain = (cds["out_held1"] - cds["out_held2"]) / (step1 - step2)
-    offset = cds["out_held2"] - gain * step2
-    error1 = cds["out_final"] - cds["out_step1"]
-    error2 = cds["out_final"] - cds["out_step2"]
-    if error1 * error2 <= 0 or abs(error2) >= abs(error1):
-        raise FitError(f"small-step settling not exponential: {error1}, {error2}")
-    tau_amp = 100e-9 / math.log(error1 / error2)
+    gain, offset, cds = cds_gain(run, CODE_ZERO)
+    # The held output drifts by about 0.2 mV/us while amp is closed (a simulator
+    # artefact of the 257 units on inm), so the settled output is a line, not a level.
+    tau_amp = settling_tau((100e-9, 200e-9), (cds["out_step1"], cds["out_step2"]),
+                           (5 * TCLK, cds["out_middle"]), (10 * TCLK, cds["out_final"]))
 
     ota = run.spice("ota_dc.sp", (MODEL / "ota_dc.sp").read_text(), ["a0"])
     a0 = ota["a0"]
-    cin_cf = gain * (1 + 1 / a0) / (1 - gain / a0)
+    cin_cf = cin_cf_from_gain(gain, a0)
 
     return {
         "TEMP_C": temp, "PD0": pd0, "NUT": nut, "ISPEC": ispec, "CPD": cpd, "KICK": kick_v,
@@ -196,8 +242,25 @@ def block_fit(run, temp):
         "cds_gain": gain}
 
 
-def run_model(run, params, lights, lines, trace_row=-1):
-    """The model, driven by the sequencer through `lines` lines; returns its output."""
+def cds_gain(run, code):
+    """Closed-loop gain and offset of the block run at a unit code, with its figures."""
+    names = ["col_sig1", "col_cal1", "out_held1", "col_sig2", "col_cal2", "out_held2",
+             "out_step1", "out_step2", "out_middle", "out_final"]
+    deck = at_code((MODEL / "cds_step.sp").read_text(), "benches/trim_lines.inc", code)
+    name = "cds_step.sp" if code == CODE_ZERO else f"cds_step_{code}.sp"
+    cds = run.spice(name, deck, names)
+    step1 = cds["col_sig1"] - cds["col_cal1"]
+    step2 = cds["col_sig2"] - cds["col_cal2"]
+    gain = (cds["out_held1"] - cds["out_held2"]) / (step1 - step2)
+    return gain, cds["out_held2"] - gain * step2, cds
+
+
+def run_model(run, params, lights, lines, trace_row=-1, trim=None):
+    """The model, driven by the sequencer through `lines` lines; returns its output.
+
+    With a trim the sequencer loads it in the first frame, and the lines are read from
+    the second, where the model runs at the loaded code.
+    """
     listing = ", ".join(f".{name}({float(value)!r})" for name, value in params.items())
     (run.folder / "model_params.svh").write_text(f"`define HINLOG_COL_PARAMS {listing}\n")
     (run.folder / "lights.txt").write_text("".join(f"{amps!r}\n" for amps in lights))
@@ -207,18 +270,36 @@ def run_model(run, params, lights, lines, trace_row=-1):
     result = subprocess.run(build, capture_output=True, text=True)
     if result.returncode != 0:
         raise FitError("iverilog: " + result.stderr.strip())
-    result = subprocess.run(["vvp", "-n", str(run.folder / "model.vvp"),
-                             f"+lights={run.folder / 'lights.txt'}", f"+lines={lines}",
-                             f"+trace_row={trace_row}"],
-                            capture_output=True, text=True)
-    (run.folder / "model.log").write_text(result.stdout + result.stderr)
+    arguments = ["vvp", "-n", str(run.folder / "model.vvp"), f"+lights={run.folder / 'lights.txt'}",
+                 f"+lines={lines}", f"+trace_row={trace_row}"]
+    if trim is not None:
+        arguments.append(f"+trim={trim}")
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    log = "model.log" if trim is None else f"model_trim{trim}.log"
+    (run.folder / log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise FitError(f"vvp exit {result.returncode}")
     return result.stdout
 
 
-def model_held(run, params, lights, lines):
-    return read_held(run_model(run, params, lights, lines), lines)
+def read_codes(text):
+    """Unit codes of the model's 'code ROW CODE' lines, as the rows were read."""
+    codes = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "code":
+            if len(words) != 3:
+                raise FitError(f"unreadable line {line!r}")
+            codes.add(int(words[2]))
+    return codes
+
+
+def model_held(run, params, lights, lines, trim=None):
+    text = run_model(run, params, lights, lines, trim=trim)
+    code = CODE_ZERO + (0 if trim is None else trim)
+    if read_codes(text) != {code}:
+        raise FitError(f"model read its rows at codes {sorted(read_codes(text))}, wanted {code}")
+    return read_held(text, lines)
 
 
 def fit_deviation_mv(currents, held):
@@ -236,6 +317,25 @@ def recovery_us(trace, cal_end, level):
     times = [time for time, pd in trace]
     values = [pd for time, pd in trace]
     return (last_outside(times, values, cal_end, times[-1], level) - cal_end) / 1e3
+
+
+def gain_law(run, gain_zero):
+    """Closed-loop gain at the code ends against the nominal law, outside CI."""
+    for code in CODE_ENDS:
+        gain, _, _ = cds_gain(run, code)
+        print(f"gain_law_dev_pct_code{code} = {gain_law_deviation_pct(gain, gain_zero, code):.4f}")
+
+
+def trimmed(run, params, temp):
+    """The model at the trim table's code for this temperature, outside CI."""
+    sys.path.insert(0, str(MODEL))
+    import trim_table
+    rows = trim_table.read_spice_table(trim_table.SPICE_TABLE.read_text())
+    trim = trim_table.trim_at(rows, temp)
+    lights = ROWS + [IDLE_LIGHT] * (32 - len(ROWS))
+    held = model_held(run, params, lights, len(ROWS), trim=trim)
+    print(f"trim = {trim}")
+    print(f"trimmed_slope_mv_dec = {slope_mv_dec(ROWS, held):.4f}")
 
 
 def record(run, params):
@@ -328,15 +428,16 @@ def reduced_column_deck(currents):
 
 def transistor_held(run, currents):
     names = [f"held{k}" for k in range(len(currents))]
-    figures = run.spice("reduced_column.sp", reduced_column_deck(currents), names)
+    deck = at_code(reduced_column_deck(currents), "benches/trim_shifters.inc", CODE_ZERO)
+    figures = run.spice("reduced_column.sp", deck, names)
     return [figures[name] for name in names]
 
 
 # MAIN
 def main(argv):
     mode = argv[1] if len(argv) > 1 else "bench"
-    if mode not in ("bench", "record"):
-        raise SystemExit("usage: fit.py [bench|record]")
+    if mode not in ("bench", "record", "trimmed"):
+        raise SystemExit("usage: fit.py [bench|record|trimmed]")
     run = Run(os.environ["SIGNOFF_DIR"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     params, checks = block_fit(run, temp)
@@ -360,7 +461,11 @@ def main(argv):
     print(f"model_slope_mv_dec = {model_slope:.4f}")
     print(f"model_span_mv = {1e3 * (held[0] - held[-1]):.4f}")
     if mode == "record":
+        gain_law(run, checks["cds_gain"])
         record(run, params)
+        return
+    if mode == "trimmed":
+        trimmed(run, params, temp)
         return
 
     held_transistors = transistor_held(run, ROWS)

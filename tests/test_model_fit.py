@@ -111,6 +111,58 @@ def test_relaxation_decays_with_the_photocurrent():
     assert (end - 2.5) / -1e-4 == pytest.approx(math.exp(-1), rel=2e-3)
 
 
+# AMPLIFIER GAIN AND SETTLING
+
+def test_settling_tau_of_an_exponential_on_a_drift():
+    # settles to 80 mV with tau 55 ns while drifting by -0.18 mV/us
+    def out(t):
+        return 0.080 - 0.18e3 * t - 0.020 * math.exp(-t / 55e-9)
+    times = (100e-9, 200e-9)
+    late = [(t, out(t)) for t in (2.44e-6, 4.88e-6)]
+    tau = fit.settling_tau(times, [out(t) for t in times], *late)
+    assert tau == pytest.approx(55e-9, rel=1e-6)
+
+
+def test_settling_that_overshoots_fails():
+    with pytest.raises(fit.FitError, match="not exponential"):
+        fit.settling_tau((100e-9, 200e-9), (0.075, 0.0805), (2.44e-6, 0.080), (4.88e-6, 0.080))
+
+
+def test_cin_cf_inverts_the_model_gain():
+    # the model's gain_at: CIN_CF (122 + code - 50)/122 / (1 + 257/122 / A0)
+    cin_cf, a0 = 0.994, 6868.0
+    for code in (29, 50, 63):
+        gain = cin_cf * (72 + code) / 122 / (1 + 257 / 122 / a0)
+        assert fit.cin_cf_from_gain(gain, a0) == pytest.approx(cin_cf * fit.nominal_gain(code), rel=1e-12)
+    assert fit.nominal_gain(29) == pytest.approx(101 / 122)
+    assert fit.nominal_gain(63) == pytest.approx(135 / 122)
+
+
+def test_gain_law_deviation():
+    assert fit.gain_law_deviation_pct(101 / 122, 1.0, 29) == pytest.approx(0.0, abs=1e-12)
+    assert fit.gain_law_deviation_pct(0.99 * 135 / 122, 1.0, 63) == pytest.approx(-1.0)
+    assert fit.gain_law_deviation_pct(2 * 1.01, 2.0, 50) == pytest.approx(1.0)
+
+
+def test_deck_at_a_code():
+    deck = "title\n.include benches/trim_lines.inc\nr1 a 0 1\n"
+    text = fit.at_code(deck, "benches/trim_lines.inc", 29)
+    assert ".param trim_code=29\n" in text and ".param trim_code=50" not in text
+    assert ".include benches/trim_lines.inc\n" not in text
+    assert text.startswith("title\n") and text.endswith("r1 a 0 1\n")
+    with pytest.raises(fit.FitError, match="once"):
+        fit.at_code("title\n", "benches/trim_lines.inc", 29)
+    with pytest.raises(fit.FitError, match="once"):
+        fit.at_code(deck + deck, "benches/trim_lines.inc", 29)
+
+
+def test_codes_are_read():
+    assert fit.read_codes("start 0 1\ncode 0 50\nheld 0 1e-11 0.2 0.2\ncode 1 50\n") == {50}
+    assert fit.read_codes("code 0 50\ncode 1 29\n") == {29, 50}
+    with pytest.raises(fit.FitError, match="unreadable"):
+        fit.read_codes("code 0\n")
+
+
 # RECOVERY
 
 def test_recovery_of_an_exponential():
