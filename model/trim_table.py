@@ -107,6 +107,35 @@ def worst_residual(points, rows, samples=701):
     return worst
 
 
+def trim_at(rows, temp):
+    """Signed trim that the table gives at a temperature, as the .func reads it."""
+    for trim, _, to in rows[:-1]:
+        if temp < round(to, 2):
+            return trim
+    return rows[-1][0]
+
+
+def read_spice_table(text):
+    """Rows (trim, from C, to C) of a generated .func trim_table, the inverse of spice_text."""
+    lines = [line for line in text.splitlines() if line.startswith(".func trim_table(t) {")]
+    if len(lines) != 1 or not lines[0].endswith("}"):
+        raise TableError("no .func trim_table(t) line")
+    body = lines[0][len(".func trim_table(t) {"):-1].split(":")
+    rows, start = [], RANGE_C[0]
+    try:
+        for step in body[:-1]:
+            condition, trim = step.split("?")
+            name, less, to = condition.split()
+            if (name, less) != ("t", "<"):
+                raise ValueError(step)
+            rows.append((int(trim), start, float(to)))
+            start = float(to)
+        rows.append((int(body[-1]), start, RANGE_C[1]))
+    except ValueError:
+        raise TableError(f"unreadable .func trim_table: {lines[0]}") from None
+    return rows
+
+
 def spice_text(rows, source):
     steps = " ".join(f"t < {to:.2f} ? {trim} :" for trim, _, to in rows[:-1])
     return "\n".join([
@@ -141,7 +170,7 @@ def doc_text(points, rows, source):
     return "\n".join(lines)
 
 
-def main(arguments):
+def main(arguments, spice_table=SPICE_TABLE, doc_table=DOC_TABLE):
     source = pathlib.Path(arguments[0]) if arguments else RECORDS
     try:
         points = read_slopes(source.read_text())
@@ -150,9 +179,9 @@ def main(arguments):
         print(f"trim_table: {error}", file=sys.stderr)
         return 1
     name = source.resolve().relative_to(ROOT) if source.resolve().is_relative_to(ROOT) else source
-    SPICE_TABLE.write_text(spice_text(rows, name))
-    DOC_TABLE.write_text(doc_text(points, rows, name))
-    print(f"wrote {SPICE_TABLE.relative_to(ROOT)} and {DOC_TABLE.relative_to(ROOT)}")
+    spice_table.write_text(spice_text(rows, name))
+    doc_table.write_text(doc_text(points, rows, name))
+    print(f"wrote {spice_table} and {doc_table}")
     return 0
 
 
