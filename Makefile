@@ -54,9 +54,11 @@ frame: deps rtl layout
 crossings: rtl layout
 	$(PYTHON) crossings/run.py
 
-# MODEL RECORDS (outside CI)
-records: rtl
-	$(PYTHON) records/run.py
+# MODEL RECORDS AND TRIM TABLE (outside CI)
+# RECORDS_OPTIONS=--schematic runs them on the schematics.
+RECORDS_OPTIONS ?=
+records: rtl layout
+	$(PYTHON) records/run.py $(RECORDS_OPTIONS)
 
 # DATASHEET PLOTS (from a signoff run folder and the records)
 RUN ?= build/signoff/hinlog
