@@ -51,8 +51,10 @@ frame: deps rtl layout
 	$(PYTHON) benches/plot_frame.py build/signoff/hinlog.sim.frame/spec/frame/tt/held.txt build/frame_tt.png
 
 # CROSSINGS (outside CI)
+# CROSSINGS_OPTIONS="--only resp@trim_from_table=1" reruns one section.
+CROSSINGS_OPTIONS ?=
 crossings: rtl layout
-	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py $(CROSSINGS_OPTIONS)
 
 # MODEL RECORDS AND TRIM TABLE (outside CI)
 # RECORDS_OPTIONS=--schematic runs them on the schematics.

@@ -78,3 +78,77 @@ def test_mismatch_table_marks_a_miss():
     lines = run.mismatch_table(row, corner, [("s1", 151.0), ("s2", 149.0)], None)
     assert "| s1 | 151 **miss** |" in lines and "| s2 | 149 |" in lines
     assert run.mismatch_table(row, corner, None, "stopped")[-1] == "- stopped: stopped"
+
+
+# RUNS AT A ROW'S PARAMETERS
+
+TRIM_ROWS = {
+    "resp.slope_mv_dec": [{"name": "slope", "figure": "resp.slope_mv_dec", "min": 35, "max": 65},
+                          {"name": "trim_slope", "figure": "resp.slope_mv_dec", "min": 46, "max": 48,
+                           "at": {"trim_from_table": 1}}],
+    "resp.span_mv": [{"name": "span", "figure": "resp.span_mv", "min": 105, "max": 195}],
+    "power.total_uw": [{"name": "power", "figure": "power.total_uw", "max": 60,
+                        "at": {"vdd": [3.0, 3.6]}}],
+}
+
+
+def test_run_keys_round_trip():
+    assert run.run_key("resp", {}) == "resp"
+    assert run.run_key("resp", {"trim_from_table": 1}) == "resp@trim_from_table=1"
+    assert run.parse_run_key("resp@trim_from_table=1") == ("resp", {"trim_from_table": 1})
+    assert run.parse_run_key("ls@vddl=1.08") == ("ls", {"vddl": 1.08})
+    assert run.parse_run_key("resp") == ("resp", {})
+    try:
+        run.parse_run_key("resp@trim_from_table")
+    except ValueError:
+        return
+    raise AssertionError("accepted a setting without a value")
+
+
+def test_rows_with_a_single_valued_at_get_a_run_of_their_own():
+    runs = run.runs_of(TRIM_ROWS)
+    assert runs[:len(run.BENCHES)] == [(bench, {}) for bench in run.BENCHES]
+    assert runs[len(run.BENCHES):] == [("resp", {"trim_from_table": 1})]
+    assert [row["name"] for _, row in run.rows_of_run(TRIM_ROWS, "resp", {})] == ["slope", "span"]
+    assert [row["name"] for _, row in run.rows_of_run(TRIM_ROWS, "resp", {"trim_from_table": 1})] == ["trim_slope"]
+    assert run.rows_of_run(TRIM_ROWS, "power", {}) == []
+
+
+def test_the_signoff_rows_include_the_trimmed_slope():
+    assert ("resp", {"trim_from_table": 1}) in run.runs_of(run.rows_by_figure())
+
+
+def test_trimmed_section_gives_codes_and_misses():
+    results = {("resp@trim_from_table=1", "a"): ({"slope_mv_dec": 47.2}, None),
+               ("resp@trim_from_table=1", "b"): ({"slope_mv_dec": 48.3}, None),
+               ("resp@trim_from_table=1", "c"): (None, "Timestep too small")}
+    lines = run.section(results, ["a", "b", "c"], TRIM_ROWS, "resp", {"trim_from_table": 1},
+                        {"a": 7, "b": -18, "c": 7})
+    assert lines[0] == "## resp at trim_from_table=1"
+    assert "| trim (table's code) | | 7 | -18 | 7 |" in lines
+    assert "| slope_mv_dec (trim_slope) | 46 to 48 | 47.2 | 48.3 **miss** | failed |" in lines
+    assert lines[-1] == "- `c` stopped: Timestep too small"
+
+
+def test_codes_of_the_crossings_come_from_the_table():
+    codes = run.trim_codes([{"name": "cold", "temp": 0}, {"name": "hot", "temp": 70}])
+    assert codes["cold"] > codes["hot"]
+
+
+def test_sections_are_replaced_or_added_before_mismatch():
+    text = "# Crossings\n\nhead\n\n## ls\n\nold ls\n\n## resp\n\nold resp\n\n## Mismatch at x\n\nm\n"
+    new = {"## resp": ["## resp", "", "new resp"],
+           "## resp at trim_from_table=1": ["## resp at trim_from_table=1", "", "trimmed"]}
+    assert run.replace_sections(text, new) == (
+        "# Crossings\n\nhead\n\n## ls\n\nold ls\n\n## resp\n\nnew resp\n\n"
+        "## resp at trim_from_table=1\n\ntrimmed\n\n## Mismatch at x\n\nm\n")
+
+
+def test_summary_of_a_run_at_parameters():
+    text = ("resp tt: slope_mv_dec=49.5\n"
+            "resp tt trim_from_table=1.0: slope_mv_dec=47.1, span_mv=141\n")
+    assert run.parse_summary(text, "resp", "tt") == {"slope_mv_dec": 49.5}
+    assert run.parse_summary(text, "resp", "tt", {"trim_from_table": 1}) == {"slope_mv_dec": 47.1,
+                                                                              "span_mv": 141.0}
+    assert run.parse_summary(text, "resp", "tt", {"trim_from_table": 0}) is None
+    assert run.parse_summary("ls tt vddl=1.2: delay_ns=2.9\n", "ls", "tt", {"vddl": 1.2}) == {"delay_ns": 2.9}
