@@ -61,22 +61,31 @@ def held_output(run, folder):
 
 
 # SLOPE AGAINST TEMPERATURE
+PROCESS_COLOURS = {"ss": "tab:blue", "tt": "tab:green", "ff": "tab:red"}
+
+
 def slope_temperature(records, folder):
-    points = []
-    for path in glob.glob(os.path.join(records, "tt_*c", "spec", "record", "tt_*c", "command.log")):
-        temp = float(re.search(r"tt_(\d+)c", path).group(1))
-        points.append((temp, printed(path, "model_slope_mv_dec"), printed(path, "pd_slope_mv_dec")))
-    if len(points) < 2:
-        raise figures.FigureError(f"{records}: fewer than two temperatures")
-    points.sort()
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    axes.plot([p[0] for p in points], [p[1] for p in points], "o-", label="held output (model)")
-    axes.plot([p[0] for p in points], [p[2] for p in points], "s--", label="pd (pixel DC run)")
+    for process, colour in PROCESS_COLOURS.items():
+        points = []
+        pattern = os.path.join(records, f"trimmed_{process}_*c", "spec", "trimmed", "*", "command.log")
+        for path in glob.glob(pattern):
+            temp = float(re.search(rf"trimmed_{process}_(\d+)c", path).group(1))
+            points.append((temp, printed(path, "model_slope_mv_dec"), printed(path, "trimmed_slope_mv_dec")))
+        if len(points) < 2:
+            raise figures.FigureError(f"{records}: fewer than two temperatures at {process}")
+        points.sort()
+        temps = [point[0] for point in points]
+        axes.plot(temps, [point[1] for point in points], "o--", color=colour, markersize=3,
+                  linewidth=0.8, label=f"{process}, trim 0")
+        axes.plot(temps, [point[2] for point in points], "s-", color=colour, markersize=3,
+                  label=f"{process}, table's trim")
+    axes.axhspan(46, 48, color="tab:gray", alpha=0.2)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("slope (mV/dec)")
-    axes.set_title("slope at tt, 3.3 V", fontsize=9)
+    axes.set_title("model slope at 3.3 V, untrimmed and at the trim table's code", fontsize=9)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=3)
     save(figure, folder, "slope_temperature.png")
 
 
@@ -140,8 +149,8 @@ def recovery(run, records, folder):
     window = [k for k in range(len(times)) if start <= times[k] <= stop]
     axes.plot([(times[k] - start) * 1e6 for k in window], [(node[k] - reference) * 1e3 for k in window],
               label="pixel, cal source and column (transistors)")
-    trace = os.path.join(records, "tt_27c", "spec", "record", "tt_27c", "recovery.txt")
-    model_log = os.path.join(records, "tt_27c", "spec", "record", "tt_27c", "model.log")
+    trace = os.path.join(records, "record_tt_27c", "spec", "record", "tt_27c", "recovery.txt")
+    model_log = os.path.join(records, "record_tt_27c", "spec", "record", "tt_27c", "model.log")
     if os.path.isfile(trace) and os.path.isfile(model_log):
         start_model = [float(line.split()[2]) for line in open(model_log) if line.startswith("start 0 ")]
         samples = [tuple(map(float, line.split())) for line in open(trace) if line.strip()]
@@ -160,20 +169,27 @@ def recovery(run, records, folder):
     save(figure, folder, "recovery.png")
 
 
-def main(run, records, folder):
-    held_output(run, folder)
-    slope_temperature(records, folder)
-    fpn_histogram(run, folder)
-    settling(run, folder)
-    recovery(run, records, folder)
+PLOTS = {
+    "held_output": lambda run, records, folder: held_output(run, folder),
+    "slope_temperature": lambda run, records, folder: slope_temperature(records, folder),
+    "fpn_histogram": lambda run, records, folder: fpn_histogram(run, folder),
+    "settling": lambda run, records, folder: settling(run, folder),
+    "recovery": recovery,
+}
+
+
+def main(run, records, folder, names=()):
+    for name in names or PLOTS:
+        PLOTS[name](run, records, folder)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        print("usage: plot_datasheet.py SIGNOFF_RUN_DIR RECORDS_DIR PICTURE_DIR", file=sys.stderr)
+    if len(sys.argv) < 4 or not set(sys.argv[4:]) <= set(PLOTS):
+        print("usage: plot_datasheet.py SIGNOFF_RUN_DIR RECORDS_DIR PICTURE_DIR [" + "|".join(PLOTS) + " ...]",
+              file=sys.stderr)
         sys.exit(2)
     try:
-        main(*sys.argv[1:])
+        main(*sys.argv[1:4], sys.argv[4:])
     except (figures.FigureError, fit.FitError, OSError, IndexError, ValueError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         sys.exit(1)
