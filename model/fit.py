@@ -10,6 +10,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from figures import BAND_V, FigureError, last_outside, log_fit  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+import trim_table  # noqa: E402
 
 MODEL = ROOT / "model"
 TCLK = 488.28125e-9
@@ -328,8 +330,6 @@ def gain_law(run, gain_zero):
 
 def trimmed(run, params, temp):
     """The model at the trim table's code for this temperature, outside CI."""
-    sys.path.insert(0, str(MODEL))
-    import trim_table
     rows = trim_table.read_spice_table(trim_table.SPICE_TABLE.read_text())
     trim = trim_table.trim_at(rows, temp)
     lights = ROWS + [IDLE_LIGHT] * (32 - len(ROWS))
@@ -477,6 +477,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (FitError, FigureError, OSError, KeyError, ValueError) as error:
+    except (FitError, FigureError, trim_table.TableError, OSError, KeyError, ValueError) as error:
         print(f"fit.py: {error}", file=sys.stderr)
         sys.exit(1)
