@@ -93,6 +93,15 @@ Each figure that a row of `signoff/hinlog.toml` reads is given at each crossing,
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | total_uw (power) | at most 60 | 36.92 | 37.07 | 44.67 | 36.82 | 44.73 | 36.82 | 36.79 | 44.64 | 44.82 | 44.8 |
 
+## resp at trim_from_table=1
+
+Rerun alone on revision b6f4001, extracted hinlog_pix2, hinlog_sink, hinlog_cal, hinlog_bias, hinlog_ota, hinlog_sc, hinlog_nov, hinlog_ls, the rest schematic (`crossings/run.py --only resp@trim_from_table=1`).
+
+| figure | limit | ss_3v0_0c_bcs | ff_3v0_70c_wcs | ff_3v6_0c_bcs | ss_3v0_70c_wcs | ss_3v6_70c | sf_3v0_0c | fs_3v0_0c | sf_3v6_0c | sf_3v6_70c | fs_3v6_70c |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| trim (table's code) | | 4 | -20 | 4 | -20 | -20 | 4 | 4 | 4 | -20 | -20 |
+| slope_mv_dec (trim_slope) | 46 to 48 | 46.7 | 47.19 | 47.46 | 46.86 | 47.37 | 46.8 | 46.98 | 47.26 | 47.47 | 47.57 |
+
 ## Mismatch at fs_3v6_70c
 
 `crossings/hinlog_mismatch.toml`: 5 samples of `fpn.openloop_mv` (openloop_samples, at most 150 mV).
