@@ -204,17 +204,32 @@ run that covers the case now.
      - A 2% trim step and a 5 C table from the typical model miss
        47 +- 1 mV/dec.
      - serious
-     - Not built yet. The sequencer carries a six-bit unit code; the
-       capacitor units, their step and the table stand in
-       ``signoff/pending`` (``trim_slope``, ``trim_table``).
-     - nothing yet; ``trim_slope`` stands in ``signoff/pending``
+     - The step is one unit in 122 (0.82% of the signed-off gain, 0.99% at
+       code 29, the lowest used). ``model/trim_table.py`` gives the
+       temperatures at which the code changes, from the model's typical
+       slope over 0 to 70 C, into ``doc/trim_table.md`` and the bench's
+       ``benches/trim_table.inc``; the datasheet states the 1 C reading it
+       assumes and the column-to-column spread apart.
+     - project row ``trim_slope`` (resp at the table's code for the
+       corner's temperature, extracted, every corner); ``trim_step`` on the
+       drawn sc cell; ``tests/test_trim_table.py``; the trimmed slope at
+       every crossing of ``make crossings`` and over 0 to 70 C at tt, ss and
+       ff in ``make records``
    * - T2
      - The capacitor sizing was wrong (the unit under MIM.f, Cf too small
        for the step).
      - serious
-     - Not built yet; ``hinlog_sc_trim`` and ``trim_sc_gain`` stand in
-       ``signoff/pending``.
-     - nothing yet
+     - One unit of 1.14 x 1.145 um (1.305 um2, 2.14 fF) for every
+       capacitor: Cf of 122 units, a fixed Cin of 72 and six binary bits of
+       1 to 32 units, code 50 for today's gain, all top plates on inm under
+       TopMetal1 bars 1.64 um wide, common-centroid in a ring of dummies.
+       The 257 units put about 0.56 pF on inm, the slew ceiling.
+     - ``hinlog_sc`` DRC and LVS; rows ``sc_gain``, ``trim_gain_low``,
+       ``trim_gain_high`` and ``trim_step`` on the drawn cell at every
+       corner; ``tests/test_sc_array.py`` (unit counts and centroids); the
+       settle rows. The held output drifts in simulation with so many kit
+       units (``doc/notes/hold_drift.md``), which leaves ``hold_droop`` open
+       as a tool row
    * - T3
      - The reset code lasted zero frames, and an undriven trim input is X.
      - serious
@@ -238,10 +253,16 @@ run that covers the case now.
      - The verification did not aim well (a fault on the whole-column
        resp bench, noise through v(col, inm)).
      - moderate
-     - Not built yet; the short sc-gain bench, the fault on the largest
-       unit and the noise referred through Cf stand in ``signoff/pending``
-       (``trim_sc_gain``, ``trim_unit_swap``, ``trim_noise``).
-     - nothing yet
+     - The fault swaps the gate lines of bit 5's switches (the largest
+       unit) in the schematic and the drawn cell, so LVS matches and the
+       short sc-gain rows at both ends of the code must catch it. The noise
+       bench refers every charge sampled on inm through Cf, by unit counts,
+       so it holds at any code; it reads 13% more than the old v(col, inm)
+       at code 50, which left out the charge sampled across Cf itself.
+     - planted faults ``trim_unit_swap_low`` and ``trim_unit_swap_high``
+       (rows ``trim_gain_low`` and ``trim_gain_high``); rows
+       ``trim_noise_low`` and ``trim_noise_high`` (stretch) and the four
+       ``trim_settle`` rows at code 63, every corner
    * - D1
      - The whole-column transient stopped with "timestep too small" at
        switch edges (resp at ss 3.0 V 0 C bcs and fs 3.0 V 0 C, frame at a

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module hinlog_col #(
-    // defaults: the model bench's fit at tt in the CI run of ae6fe4c, rounded
+    // defaults: the model bench's fit at tt in the CI run of ae6fe4c, rounded, and CIN_CF,
+    // OFFSET and TAU_AMP from the CI run of 96bc8bd, with the trim network drawn
     parameter real TEMP_C    = 27.0,
     parameter real VREF      = 1.2,           // V
     parameter real PD0       = 2.4501,        // V, pd at 1 nA
@@ -14,10 +15,10 @@ module hinlog_col #(
     parameter real SF_GAIN   = 0.85606,       // follower gain at PD0
     parameter real SF_CURV   = -1.48e-3,      // 1/V, follower's second-order term
     parameter real ICAL      = 100.69e-9,     // A
-    parameter real CIN_CF    = 0.99394,       // Cin/Cf at code 50 with the wiring on inm; 0.971 while the OTA's inm and out lines ran side by side
+    parameter real CIN_CF    = 1.00061,       // Cin/Cf at code 50 with the wiring on inm; 0.971 while the OTA's inm and out lines ran side by side
     parameter real A0        = 6868.0,        // OTA DC gain
-    parameter real OFFSET    = 0.410e-3,      // V, held-output offset from switch injection
-    parameter real TAU_AMP   = 49.34e-9,      // s, closed-loop settling
+    parameter real OFFSET    = -0.308e-3,     // V, held-output offset: switch injection and the simulated hold drift
+    parameter real TAU_AMP   = 76.59e-9,      // s, closed-loop settling
     parameter real STEP_NS   = 5.0            // ns, amplifier update step
 ) (
     input  logic [31:0] sel,

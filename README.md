@@ -2,8 +2,8 @@
 
 hinlog is one column of a logarithmic machine-vision image sensor on IHP SG13G2. It holds 32
 continuous-time logarithmic pixels on one column line, a 1 uA cascode sink, a switched 100 nA
-calibration source, an auto-zeroed switched-capacitor amplifier of gain one, 67 level shifters
-from 1.2 V logic, a bias block fed by one reference current, and a row sequencer in
+calibration source, an auto-zeroed switched-capacitor amplifier of gain one with a slope trim
+against temperature, 73 level shifters from 1.2 V logic, a bias block fed by one reference current, and a row sequencer in
 SystemVerilog. The analog devices are sg13_hv transistors, cap_cmim capacitors and rhigh
 resistors at 3.3 V; only the level shifters' input inverters and pull-downs are sg13_lv at
 1.2 V.
@@ -24,10 +24,13 @@ calibration source, bias, break-before-make stage and level shifter by
 wire between cells is an estimate. A
 real-number model of the column (`model/hinlog_col.sv`), fitted at each corner from block runs,
 carries the sequencer's self-checking testbench and the records too long for CI, and the
-sequencer goes through the kit's stock OpenROAD flow. The sequencer already holds the code of a slope
-trim against temperature (inputs trim and trim_load, see the datasheet's section "Trim code");
-the capacitor units that the code will switch are not built yet, so the column runs at the
-signed-off gain, and the unbuilt parts stand in `signoff/pending`.
+sequencer goes through the kit's stock OpenROAD flow.
+
+The slope follows absolute temperature, so the system writes a trim code (inputs trim and
+trim_load) chosen from a table by temperature. The code switches binary groups of the input
+capacitor's units between col and vref, in steps of one unit in 122, and holds the slope at
+47 mV/dec within 1 mV/dec from 0 to 70 C; trim 0 is the signed-off gain (the datasheet's section
+"Slope trim" and `doc/trim_table.md`).
 
 ```
  pd0..pd31 (bench photodiodes)
@@ -36,11 +39,11 @@ signed-off gain, and the unbuilt parts stand in `signoff/pending`.
    |  sel[k]  cal[k]   \            |
    |                    \==calln==[hinlog_cal 100 nA + keeper]
    |                                |
-   |                        [hinlog_sc: Cin, Cf, S1-S3] + [hinlog_ota] --out--> 1 pF
-   |                                |  az, amp
+   |                        [hinlog_sc: Cin + trim, Cf, S1-S3] + [hinlog_ota] --out--> 1 pF
+   |                                |  az, amp   trim_code[5:0]
    |                          [hinlog_nov]
    |                                |
- [67 x hinlog_ls] <== sel cal az amp calen <== [hinlog_seq] <== clk 2.048 MHz, rst_n
+ [73 x hinlog_ls] <== sel cal az amp calen trim_code <== [hinlog_seq] <== clk 2.048 MHz, rst_n, trim, trim_load
                      [hinlog_bias] <== iref 1 uA        vref 1.2 V through 1 kohm
 ```
 
@@ -51,13 +54,14 @@ fast_hot (ff, 3.6 V, 70 C, passives bcs). Each figure is the worst over the corn
 fixed-seed mismatch samples at slow_cold, that is, the one nearest its limit, with where it
 occurred and its margin to that limit.
 
-- Extracted: `bash .ci/run` on commit f20e3a1 in a fresh clone with an empty HOME, on an 8-core
-  machine (2026-12-23). Every leaf cell is simulated from its capacitance-only extraction, and
+- Extracted: `bash .ci/run` on commit 96bc8bd in a fresh clone with an empty HOME, on an 8-core
+  machine (2026-12-24). Every leaf cell is simulated from its capacitance-only extraction, and
   the column wire outside the drawn cells is a 7 fF estimate on col and on calln. Every
-  configuration, `signoff/hinlog.toml` included, ends in SIGNOFF PASS; `signoff/pending` holds
-  only the unbuilt parts of the slope trim.
+  configuration but `signoff/hinlog.toml` ends in SIGNOFF PASS. `signoff/hinlog.toml` ends in
+  SIGNOFF OPEN on its one pending row, `hold_droop`, a simulator effect of the kit's capacitor
+  units (section "Sign-off"); every other row is met, the trimmed slope included.
 - Schematic: `signoff sim signoff/hinlog.toml` with every transistor bench and `--schematic` on
-  the circuits of commit f20e3a1, and the charge-sensitive rows from
+  the circuits of commit 96bc8bd, and the charge-sensitive rows from
   `signoff/hinlog_schematic.toml` in the same CI run.
 - Kit: IHP SG13G2 open PDK 0.3.0 as installed under `$PDK_ROOT`, ngspice 45, signoff 1.6c.
 
@@ -162,8 +166,10 @@ the model's fitted parameters and the crossings, with its plots.
 The planted faults are each caught in the same run: the keeper's transmission gate with its
 gates swapped (`tests/faults/keeper_phase.patch`) by `model_ical`, from the model bench's fitted
 calibration current; the sink's cascode gate on the wrong line
-(`tests/faults/sink_cascode_gate.patch`) by `sink_current`; both slips are made in the schematic
-and the layout alike, so LVS matches and the rows must catch them. valid left out of the
+(`tests/faults/sink_cascode_gate.patch`) by `sink_current`; bit 5's trim switches with their gate
+lines swapped (`tests/faults/trim_unit_swap.patch`) by `trim_gain_low` and `trim_gain_high` on
+the drawn sc cell; these slips are made in the schematic and the layout alike, so LVS matches and
+the rows must catch them. valid left out of the
 sequencer's reset (`tests/faults/valid_reset.patch`) is caught by `seq_reset`, pixel b's
 calibration gate on cala's track (`tests/faults/cal_gate_track.patch`) by LVS in
 `signoff/hinlog_pix2.toml`, and the sink's current unit drawn at the cascode's length of 1 um
@@ -183,8 +189,8 @@ run of f20e3a1):
 | `make layout` | draws the eight leaf cells into `build/layout/` |
 | `make flow` | the sequencer through the stock OpenROAD flow, its slacks, power and area, and both testbenches on the routed netlist |
 | `make layout-plots` | the pictures of the drawn cells in `doc/`, each alone and all side by side |
-| `make crossings` | the shortest benches, kick, recover and the whole-column benches at ten crossings, and five mismatch samples of fpn at one skewed crossing, written to `doc/crossings.md` (outside CI) |
-| `make records` | the model's records outside CI: slope from 0 to 70 C, a whole frame and the recovery at each corner, written to `doc/model_records.md` |
+| `make crossings` | the shortest benches, kick, recover and the whole-column benches at ten crossings, the slope at the trim table's code there, and five mismatch samples of fpn at one skewed crossing, written to `doc/crossings.md` (outside CI) |
+| `make records` | the model's records outside CI: slope from 0 to 70 C untrimmed and at the trim table's code at tt, ss and ff, the trim table regenerated from them, a whole frame and the recovery at each corner, written to `doc/model_records.md` and `doc/trim_table.md` |
 | `make datasheet-plots RUN=DIR` | the datasheet's plots in `doc/`, from a `signoff run` folder (`build/signoff/hinlog`) and the records in `build/records` |
 
 They install the Python packages they use (pytest, matplotlib, klayout). `.ci/run` calls `make check`.
@@ -193,15 +199,20 @@ They install the Python packages they use (pytest, matplotlib, klayout). `.ci/ru
 
 The project needs `signoff`, the sign-off tool on the machine's path. Only its last line SIGNOFF
 PASS means signed off. `signoff/pending` lists each row, cell or planted fault that is not met or
-not built, with its reason, and CI prints that list at the end. It holds only the unbuilt parts
-of the slope trim, which no configuration runs yet.
+not built, with its reason, and CI prints that list at the end. It holds one row,
+`hold_droop`, whose reason starts with 'tool:': with the trim network's 257 kit capacitor units
+on inm, ngspice drifts the held output by about 0.16 mV/us, a rounding effect of the 55 mohm
+resistor that the kit's cap_cmim puts on each top plate, and not a leak of the circuit
+(`doc/notes/hold_drift.md`). `tests/test_hold_units.py` stands in for the row: it shows the drift
+with the kit's units and holds inm within 0.001 mV at fast_hot with the same units as the kit's
+capacitor law alone. `signoff/hinlog.toml` therefore ends in SIGNOFF OPEN.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/hinlog.toml` | models | the locked limits (`signoff/hinlog.limits.toml`, an equal copy), the cells and benches of `benches/column.toml`, the project rows, two circuit faults and the logic fault |
+| `signoff/hinlog.toml` | models | the locked limits (`signoff/hinlog.limits.toml`, an equal copy), the cells and benches of `benches/column.toml`, the project rows, the trim rows of `benches/trim_rows.toml` (noise and settling at the ends of the code), two circuit faults and two logic faults |
 | `signoff/hinlog_schematic.toml` | models | the charge-sensitive rows of `benches/charge_rows.toml` on the schematics, with the short benches of `benches/short_benches.toml`, at the three corners |
 | `signoff/hinlog_ota.toml` | analog | the drawn OTA: DRC, LVS, extraction and its open-loop gain |
-| `signoff/hinlog_sc.toml` | analog | the drawn switched-capacitor network: DRC, LVS, extraction and its gain Cin/Cf |
+| `signoff/hinlog_sc.toml` | analog | the drawn switched-capacitor network: DRC, LVS, extraction, its gain at codes 29, 50 and 63 and its step at 29, and a circuit fault |
 | `signoff/hinlog_pix2.toml` | analog | the drawn pixel pair: DRC, LVS, extraction, its slope at pd, and a layout fault |
 | `signoff/hinlog_sink.toml` | analog | the drawn sink: DRC, LVS, extraction, its current and compliance, and a layout fault |
 | `signoff/hinlog_cal.toml` | analog | the drawn calibration source: DRC, LVS, extraction and its current |
@@ -254,9 +265,15 @@ and the short benches (kick, cds, settle and ls) from `benches/short_benches.tom
 - Every deck that feeds iref starts the operating point from `.nodeset v(iref)=0.9`. From all
   nodes at 0 V the first Newton run can stop at a false point with iref near -1e13 V
   (`doc/notes/hinlog_bias.md`).
-- The noise figure is an estimate from two `.noise` analyses (the auto-zero sample across Cin,
-  and the held output with 100 nA in the pixel), added in power. ngspice has no periodic noise
-  analysis.
+- The noise figure is an estimate from two `.noise` analyses (the auto-zero sample, every
+  charge sampled on inm referred to out through Cf by unit counts, and the held output with
+  100 nA in the pixel), added in power. ngspice has no periodic noise analysis.
+- The trim lines are static. The short benches drive them from ideal sources
+  (`benches/trim_lines.inc`), the reduced column through kit buffers and shifters
+  (`benches/trim_shifters.inc`), both from `.param trim_code`, and the whole column from the
+  sequencer. A code written to the sequencer takes effect only in the second frame after reset,
+  1 ms in, so the trimmed resp row sets `trim_from_table=1` and the shifters then take the trim
+  table's code for the run's temperature (`benches/sequencer.inc`).
 - The kit's MOS model adds estimated overlap and fringe capacitance on the schematic
   (`pre_layout=1`) and not on an extracted netlist, which moves the select kick and the held
   output's offset (`doc/notes/kick_extracted.md`, `doc/notes/amplifier.md`).

@@ -7,10 +7,12 @@ resets. A row is read by a calibration-current correlated double sample: the aut
 amplifier stores the selected pixel's signal level, 100 nA are then switched into the same
 photodiode, and the amplifier holds the difference. The pixel's threshold and current-scale
 errors are the same in both levels, so they cancel, and the held output rises above vref by
-about 47 mV for every decade that the photocurrent falls, from 10 nA down to 10 pA.
+about 47 mV for every decade that the photocurrent falls, from 10 nA down to 10 pA. A trim
+code, written by the system from a table by temperature, sets the amplifier's gain so that the
+slope stays at 47 mV/dec within 1 mV/dec from 0 to 70 C.
 
 All analog devices are sg13_hv transistors, cap_cmim capacitors and rhigh resistors at 3.3 V.
-The logic is a sequencer in sg13g2_stdcell at 1.2 V, and 67 level shifters carry its outputs to
+The logic is a sequencer in sg13g2_stdcell at 1.2 V, and 73 level shifters carry its outputs to
 the 3.3 V switches. Every leaf cell is drawn, and the figures below simulate their extracted
 netlists inside the whole column.
 The 64 um of column wire between the last pixel pair and the amplifier is an estimate, 7 fF on
@@ -25,11 +27,11 @@ col and on calln.
    |  sel[k]  cal[k]   \            |
    |                    \==calln==[hinlog_cal 100 nA + keeper]
    |                                |
-   |                        [hinlog_sc: Cin, Cf, S1-S3] + [hinlog_ota] --out--> 1 pF
-   |                                |  az, amp
+   |                        [hinlog_sc: Cin + trim, Cf, S1-S3] + [hinlog_ota] --out--> 1 pF
+   |                                |  az, amp   trim_code[5:0]
    |                          [hinlog_nov]
    |                                |
- [67 x hinlog_ls] <== sel cal az amp calen <== [hinlog_seq] <== clk 2.048 MHz, rst_n
+ [73 x hinlog_ls] <== sel cal az amp calen trim_code <== [hinlog_seq] <== clk 2.048 MHz, rst_n, trim, trim_load
                      [hinlog_bias] <== iref 1 uA        vref 1.2 V through 1 kohm
 ```
 
@@ -38,12 +40,12 @@ col and on calln.
 | `hinlog_pix2` | two pixels, mirrored about the shared column line: load (6/0.6 um), follower (0.5/0.45 um), select and calibration switches, 30 fF MOS capacitor on pd |
 | `hinlog_sink` | cascoded 1 uA sink on the column line, compliance about 0.2 V |
 | `hinlog_cal` | cascoded 100 nA sink (ten units in series) and a keeper that holds calln at a calibrated pixel's level between calibrations |
-| `hinlog_ota` | single-stage folded cascode, PMOS input pair, 77 dB, 6 MHz into the column's load |
-| `hinlog_sc` | Cin and Cf (identical cap_cmim units), S1 and S2 on az, S3 on amp, S1 dummy |
+| `hinlog_ota` | single-stage folded cascode, PMOS input pair, 77 dB; in the auto-zero loop with the trim network 4.5 to 4.6 MHz and 2.3 to 2.5 V/us (the CI run of 96bc8bd), under the 5 MHz that the settling budget first assumed, with the settle rows met |
+| `hinlog_sc` | Cf of 122 cap_cmim units, Cin of 72 fixed units and six trim bits of 1 to 32 units switched between col and vref, S1 and S2 on az, S3 on amp, S1 dummy |
 | `hinlog_nov` | break before make at the end of auto-zero: amp closes 20 to 48 ns after az opens over the rated range |
 | `hinlog_ls` | cross-coupled level shifter from 1.2 V to 3.3 V, thin-oxide pull-downs under hv cascodes |
 | `hinlog_bias` | cascoded copies of the 1 uA reference for the sink, the cal source and the OTA, with 1 pF on iref |
-| `hinlog_seq` | row select, auto-zero, calibration and valid, 2.048 MHz |
+| `hinlog_seq` | row select, auto-zero, calibration, valid and the trim code, 2.048 MHz |
 
 ## Line timing
 
@@ -78,11 +80,11 @@ out        auto-zero | amplify: signal level less calibration level, held  |
 | iref | current input | into the bias block from vdd | 1 uA |
 | vref | input | 1.2 V through 1 kohm | OTA common mode and zero of the held output |
 | pd0 to pd31 | analog | photodiode nodes | 10 pA to 10 nA; 2.21 to 2.95 V at 10 pA over the corners |
-| out | analog output | vref plus the held difference | 52 to 233 mV above vref when settled, over the corners; 1 pF load |
+| out | analog output | vref plus the held difference | 49 to 232 mV above vref when settled, over the corners at trim 0; 1 pF load |
 | clk | input | 1.2 V logic | 2.048 MHz |
 | rst_n | input | 1.2 V logic | asynchronous assertion, released through two flip-flops |
 | valid | output | 1.2 V logic | high from cycle 11 to 63 of a line while out is held, low through the first frame after reset |
-| trim[5:0] | input | 1.2 V logic | slope-trim offset in steps, two's complement, 0 for the signed-off gain |
+| trim[5:0] | input | 1.2 V logic | slope-trim offset in steps, two's complement, 0 for the signed-off gain, clamped to -21 to +13, taken at row 0 of the next frame (section "Slope trim") |
 | trim_load | input | 1.2 V logic | strobe that stages trim, asynchronous to clk |
 
 ## Operating conditions
@@ -105,19 +107,21 @@ fast_hot (ff, 3.6 V, 70 C, passives bcs). Each figure is the worst over the corn
 fixed-seed mismatch samples at slow_cold, that is, the one nearest its limit, with where it
 occurred and its margin to that limit.
 
-- Extracted: `bash .ci/run` on commit f20e3a1 in a fresh clone with an empty HOME, on an 8-core
-  machine (2026-12-23). Every leaf cell is simulated from its capacitance-only extraction, and
+- Extracted: `bash .ci/run` on commit 96bc8bd in a fresh clone with an empty HOME, on an 8-core
+  machine (2026-12-24). Every leaf cell is simulated from its capacitance-only extraction, and
   the column wire outside the drawn cells is a 7 fF estimate on col and on calln. Every
-  configuration, `signoff/hinlog.toml` included, ends in SIGNOFF PASS; `signoff/pending` holds
-  only the unbuilt parts of the slope trim.
+  configuration but `signoff/hinlog.toml` ends in SIGNOFF PASS. `signoff/hinlog.toml` ends in
+  SIGNOFF OPEN on its one pending row, `hold_droop`, a simulator effect of the kit's capacitor
+  units (section "Sign-off"); every other row is met, the trimmed slope included.
 - Schematic: `signoff sim signoff/hinlog.toml` with every transistor bench and `--schematic` on
-  the circuits of commit f20e3a1, and the charge-sensitive rows from
+  the circuits of commit 96bc8bd, and the charge-sensitive rows from
   `signoff/hinlog_schematic.toml` in the same CI run.
 - Kit: IHP SG13G2 open PDK 0.3.0 as installed under `$PDK_ROOT`, ngspice 45, signoff 1.6c.
 - Plots: the held output, the fixed-pattern noise and the settling come from
-  `benches/plot_datasheet.py` on the folder of the CI run of f20e3a1. The slope against
-  temperature and the recovery plot come from `make records` on commit e8e0ff3, whose model was
-  fitted on the extracted core of the CI run of ae6fe4c, and were not made again.
+  `benches/plot_datasheet.py` on the folder of the CI run of 96bc8bd. The slope against
+  temperature comes from `make records` on commit 23fef93 (model fitted on the extracted cells),
+  and the recovery plot from recover at tt on commit d0ee425, extracted, with the model's trace
+  from the same records.
 
 | row | limit | schematic | extracted | margin | unit |
 |---|---|---|---|---|---|
@@ -201,28 +205,31 @@ and were not made again.
 At slow_cold (3.0 V, 0 C) pd sits at 2.21 V with 10 pA, so the load has 0.79 V from vdd, and the
 column line at 1.24 V. With 110 nA in the pixel (10 nA of light and the calibration current) the
 column is at 1.02 V in the worst of the 40 samples, against the sink's 1% compliance of 0.20 V:
-818 mV of margin where the specification asks 400 mV above ground. The held output spans 52 to
-233 mV above vref over the corners, inside the OTA's range of vref - 0.1 to vref + 0.4 V, and the open-loop
-excursion at the end of auto-zero adds at most 54 mV at the corners and 44 mV over the samples.
-At fast_hot pd at 10 pA is 2.95 V and the column 2.04 V.
+820 mV of margin where the specification asks 400 mV above ground. The held output spans 49 to
+232 mV above vref over the corners at trim 0 and 50 to 195 mV at the table's code, inside the
+OTA's range of vref - 0.1 to vref + 0.4 V; code 63 at fast_hot would reach about 258 mV. The
+open-loop excursion at the end of auto-zero adds at most 15 mV at the corners and 12 mV over the
+samples, a quarter of what it was with 75 fF on inm (the CI run of 96bc8bd). At fast_hot pd at
+10 pA is 2.95 V and the column 2.04 V.
 
 ## Slope and temperature
 
-The slope is UT ln10 at pd (59.5 mV/dec at tt), times the follower's gain (0.85 to 0.86), times
-the closed-loop gain of the amplifier (0.97, from Cin/Cf with the OTA's inm-to-out wiring on Cf,
-see the column model). It is 44.0, 48.5 and 55.0 mV/dec at slow_cold, tt and fast_hot. Over 0 to 70 C at
-tt the model gives a least-squares temperature coefficient of 3129 ppm/C of the slope at 27 C
-(`make records` on commit e8e0ff3, `doc/model_records.md`), set by UT and close to the 3300 ppm/C of 1/T at room temperature.
-Over the 40 mismatch samples the slope's sigma is 0.13 mV/dec.
-
-![slope against temperature](slope_temperature.png)
+The slope is UT ln10 at pd (59.4 mV/dec at tt), times the follower's gain (0.85 to 0.86),
+times the closed-loop gain of the amplifier (1.000 at trim 0, see the column model). Untrimmed
+(trim 0) it is 45.2, 50.0 and 56.9 mV/dec at slow_cold, tt and fast_hot, and over 0 to 70 C at
+tt the model gives a least-squares temperature coefficient of 3128 ppm/C of the slope at 27 C,
+set by UT and close to the 3300 ppm/C of 1/T at room temperature (`make records` on commit
+23fef93, `doc/model_records.md`). At the trim table's code it is 46.7, 47.1 and 47.7 mV/dec
+(row `trim_slope`, the CI run of 96bc8bd); the section "Slope trim" gives the rest. Over the 40
+mismatch samples the slope's sigma is 0.067 mV/dec at trim 0.
 
 ## Fixed-pattern noise
 
-Before correction, the column line at the signal level of a 1 nA pixel spreads by 13.6 mV
+Before correction, the column line at the signal level of a 1 nA pixel spreads by 13.4 mV
 sigma over the 40 samples, from the load's and the follower's thresholds. After the double
-sample the held outputs spread by 0.69 mV at 10 pA, 0.53 mV at 1 nA and 0.45 mV at 10 nA, from
-the follower's gain, the calibration current and the switches' injection.
+sample the held outputs spread by 0.43 mV at 10 pA, 0.37 mV at 1 nA and 0.33 mV at 10 nA, from
+the follower's gain, the calibration current and the switches' injection (the CI run of
+96bc8bd).
 
 ![fixed-pattern noise](fpn_histogram.png)
 
@@ -230,19 +237,33 @@ the follower's gain, the calibration current and the switches' injection.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the output
 noise is an estimate. Two `.noise` analyses from 1 Hz to 1 GHz are made on the column with a
-10 pA pixel: the auto-zero state, whose noise across Cin is stored at the end of auto-zero,
-and the amplify state with 100 nA in the pixel, seen at out. The two samples are independent,
-so they add in power: 0.31 + 0.24 mV rms gives 0.39 mV rms at slow_cold, and 0.45 mV rms at
-fast_hot, against a stretch limit of 1 mV rms.
+10 pA pixel. In the auto-zero state, every charge sampled on inm at the end of auto-zero is
+referred to out through Cf, weighted by unit counts, so the estimate holds at any trim code: the
+noise across Cin's fixed units and the set bits, across the clear bits (on vref), and across Cf
+itself. The amplify state with 100 nA in the pixel is seen at out. The two samples are
+independent, so they add in power: 0.41 mV rms at tt and 0.45 mV rms at fast_hot at trim 0, and
+0.42 to 0.47 mV rms at fast_hot over the ends of the code (rows `noise`, `trim_noise_low`,
+`trim_noise_high`, the CI run of 96bc8bd), against a stretch limit of 1 mV rms. The sum reads
+about 13% more than the earlier estimate through v(col, inm), which left out the charge sampled
+across Cf.
 
 ## Settling and recovery
 
-After select the column settles into 2 mV within 98 ns and the output within 131 ns; after
-calibration switching within 345 and 466 ns (fast_hot, the slowest, extracted, CI run of
-f20e3a1). While valid is high the held output moves by at most 0.018 mV from cycle 15 to cycle
-63 (`hold_droop`, resp bench at fast_hot, the same run, limit 1 mV). A 10 pA pixel is back
-within 2 mV of its level 326 to 442 us after its calibration ends, against 970 us before its
-next sample; the model gives 328 to 446 us (`make records` on commit e8e0ff3).
+After select the column settles into 2 mV within 219 ns and the output within 214 ns; after
+calibration switching within 564 and 664 ns (fast_hot, the slowest, extracted, CI run of
+96bc8bd). At trim code 63, where every trim unit loads col, they are 245, 227, 621 and 724 ns
+(rows `trim_settle_*`, limit 1000 ns). The trim network's 257 units and their drawn wiring
+(about 240 fF on f and 185 fF on col) slow the settling after calibration by about 200 ns
+against the signed-off column. A 10 pA pixel is back within 2 mV of its level 326 to 442 us
+after its calibration ends, against 970 us before its next sample; the model gives 328 to
+446 us (`make records` on commit 23fef93).
+
+In simulation the held output falls by about 0.16 mV/us while valid is high, so `hold_droop`
+reads 0.81 to 3.44 mV from cycle 15 to cycle 63 (limit 1 mV) and stands open in
+`signoff/pending`. This is ngspice's rounding on the 55 mohm top-plate resistor of each of the
+kit's 257 capacitor units, not a leak: with the kit's capacitor law alone the same units hold
+within 0.001 mV at fast_hot (`doc/notes/hold_drift.md`, `tests/test_hold_units.py`). The drift
+adds about 0.8 mV to every row by cycle 15 and so leaves slope and span alone.
 
 ![settling after select and calibration](settling.png)
 
@@ -250,11 +271,11 @@ next sample; the model gives 328 to 446 us (`make records` on commit e8e0ff3).
 
 ## Power
 
-The column takes 40.3 uW at 3.3 V, 27 C, typical, from vdd, vddl and the reference current,
-over one line. The sequencer serves every column of a sensor and is reported apart: 14.5 uW at
-the typical Liberty corner (1.2 V, 25 C), with the switching activity of its gate-level
-testbench, and 8455 um2 of cells (516 cells, 97 flip-flops, trim logic included) in a
-150 x 150 um block, from the flow run named in the section "Sequencer".
+The column takes 40.7 uW at 3.3 V, 27 C, typical, from vdd, vddl and the reference current,
+over one line (the CI run of 96bc8bd). The sequencer serves every column of a sensor and is
+reported apart: 14.5 uW at the typical Liberty corner (1.2 V, 25 C), with the switching activity
+of its gate-level testbench, and 8352 um2 of cells (505 cells, 97 flip-flops, trim logic
+included) in a 150 x 150 um block, from the flow run named in the section "Sequencer".
 
 ## Gate stress at 3.6 V
 
@@ -280,8 +301,8 @@ schematic (`signoff run signoff/hinlog_schematic.toml` on commit f24ea2d), again
 
 The thin-oxide pull-down of the side that is off leaks from vdd through its cascode. One
 shifter draws 125 pA from vdd at tt and 0.87 nA at fast_hot while static, and 15 pA and 2.5 nA
-from vddl through its input inverter (extracted, the same run), so the 67 shifters take about
-29 nW at tt.
+from vddl through its input inverter (extracted, the same run), so the 73 shifters take about
+31 nW at tt.
 
 ## Power-up and reset
 
@@ -302,45 +323,97 @@ loaded at a time and a 5% derate on every cell and net delay.
 |---|---|
 | detailed-route violations | 0 |
 | worst setup slack, slow / fast | 9.09 / 9.62 ns (the 10 ns bound on rst_n; clocked paths have about 390 ns) |
-| worst hold slack, slow / fast | 0.342 / 0.110 ns |
-| cells, flip-flops | 516, 97 |
-| standard-cell area | 8455 um2 |
+| worst hold slack, slow / fast | 0.345 / 0.114 ns |
+| cells, flip-flops | 505, 97 |
+| standard-cell area | 8352 um2 |
 | power at typical | 14.5 uW, averaged over the testbench |
 
-These come from `signoff sim signoff/hinlog.toml flow` on commit 7f2cdef, which holds the trim
-logic and the testbench whose activity gives the power. Its own testbench and the bench around
+These come from the flow bench of the CI run of 96bc8bd, whose sequencer holds the trim logic
+with trim 0 at unit code 50, and the testbench whose activity gives the power. Its own testbench and the bench around
 the column model pass on the RTL and on the routed netlist.
 
-### Trim code
+## Slope trim
 
-The sequencer holds the code of the slope trim. The capacitor units that it will switch are not
-in the column yet, so today the code reaches six outputs, trim_code[5:0], that nothing loads,
-and the column runs at the signed-off gain whatever is written.
+The held output's slope is UT ln10 through the load's slope factor, the follower's gain and
+Cin/Cf, so it follows absolute temperature, from 45.6 mV/dec at 0 C to 56.4 mV/dec at 70 C at
+tt. The system reads the temperature, writes the trim that the table below gives for it, and
+the column's gain then holds the slope at 47 mV/dec within 1 mV/dec over 0 to 70 C.
+
+### Network
+
+Every capacitor of `hinlog_sc` is built from one cap_cmim unit of 1.14 x 1.145 um (2.14 fF),
+the smallest that meets MIM.f. Cf is 122 units, Cin is a fixed part of 72 units and six binary
+trim bits of 1 to 32 units, and every top plate is on inm. A set bit puts its units' bottom
+plates on col through a transmission gate, a clear bit holds them on vref, so the capacitance on
+inm, and with it both loops' feedback factor, stability and settling, is the same at every code,
+and only col's load moves with it. The gain is (72 + code) / 122 of the signed-off gain, with
+unit code = 50 + trim.
+
+| figure | nominal | drawn cell, extracted, three corners |
+|---|---|---|
+| gain at trim 0 (code 50) | 1 | 1.0017 to 1.0019 |
+| gain at trim -21 (code 29) | 0.828 | 0.8305 to 0.8309 |
+| gain at trim +13 (code 63) | 1.107 | 1.1093 to 1.1097 |
+| step at code 29 | 0.99% | 0.990% |
+| step at code 50 | 0.82% | 0.854 to 0.861% |
+| Cf with its wiring | 261 fF | 265 to 312 fF |
+
+These are the rows `sc_gain`, `trim_gain_low`, `trim_gain_high` and `trim_step` of
+`signoff/hinlog_sc.toml`, in the CI run of 96bc8bd. Bit 0's single unit sits at the centre of the array and
+carries about 5% more wiring than the average unit, which is why the step at code 50 is 0.86%
+rather than 0.82%. The 257 units are placed common-centroid in one orientation inside a ring
+of 72 dummies, with the top plates strapped by TopMetal1 bars 1.64 um wide. The six trim lines
+are static 1.2 V lines from the sequencer through six more `hinlog_ls` (73 in all).
+
+### Interface
 
 | register | cleared by reset to | loaded |
 |---|---|---|
 | staged | trim 0 | from trim, clamped to -21 to +13 steps, two to three clocks after trim_load rises (up to four if the first synchronising flip-flop resolves late) |
-| active (trim_code) | trim 0, unit code 21 | from the staged register on the edge that starts row 0 |
+| active (trim_code) | trim 0, unit code 50 | from the staged register on the edge that starts row 0 |
 
-- trim_load passes two synchronising flip-flops, and the bus is taken on the edge after the
-  strobe leaves the second one, so a bus that changes bit by bit around the strobe gives the old
-  or the new code and nothing else. The system holds trim_load for at least three clocks and
-  keeps trim stable until one clock after trim_load falls, which covers a first flip-flop that
-  resolves a clock late.
-- The code changes only at the start of a frame, so a frame is read at one gain. The first frame
-  after a reset always runs at trim 0, and a code staged before the start of a frame takes effect
-  at its row 0.
-- The clamp range and the unit code of trim 0 are parameters of `rtl/hinlog_seq.sv` (TRIM_MIN,
-  TRIM_MAX, TRIM_ZERO) and will be fixed by the sizing of the capacitor units.
-- The rows trim_reset, trim_capture, trim_midframe, trim_skew and trim_clamp count the errors of
-  each case in the sequencer's testbench, and the gate_trim rows count them again on the routed
-  netlist. The testbench drives every strobe as the system must, and its late cases deliver the
-  strobe just after an edge, as a first flip-flop that resolves a clock late would see it, so
-  that the bus is taken after trim_load has fallen. Those cases count into trim_skew.
-- All ten rows read 0 on commit 7f2cdef (`make -s -f rtl.mk seq-figures` and
-  `signoff sim signoff/hinlog.toml flow`). The planted fault trim_one_flop (one synchronising
-  flip-flop), applied to a copy of the RTL and run in the RTL testbench of the same commit, gives
-  46 trim_skew errors and 1 trim_capture error. The faults check of CI was not run on it.
+- The system holds trim_load for at least three clocks and keeps trim stable until one clock
+  after trim_load falls. trim_load passes two synchronising flip-flops, and the bus is taken on
+  the edge after the strobe leaves the second one, so a bus that changes bit by bit around the
+  strobe gives the old or the new code and nothing else.
+- The code changes only at the start of a frame, so a frame is read at one gain. The first
+  frame after a reset always runs at trim 0, and a code staged before the start of a frame
+  takes effect at its row 0.
+- The clamp keeps every code within 35 to 65 mV/dec at every corner: code 29 at 0 C and
+  slow process gives about 37 mV/dec, code 63 at 70 C and fast process about 63 mV/dec.
+- The rows trim_reset, trim_capture, trim_midframe, trim_skew and trim_clamp count the errors
+  of each case in the sequencer's testbench, and the gate_trim rows count them again on the
+  routed netlist; all read 0 in the CI run of 96bc8bd. The planted fault trim_one_flop (one
+  synchronising flip-flop) is caught by trim_skew.
+
+### Table
+
+`doc/trim_table.md` lists the temperatures at which the code changes, from trim +4 at 0 C to
+-20 at 70 C, one step about every 2.5 C. `model/trim_table.py` computes them from the column
+model's typical slope from 0 to 70 C (`make records` on commit 23fef93, model fitted on the
+extracted cells), and takes a step where the two neighbouring codes miss 47 mV/dec by the same
+amount, so the residual of the model at tt stays within half a step (0.41 to 0.49%). The table
+assumes a temperature reading within 1 C, which is 0.32% of slope. The whole-column benches
+take the table's code through `benches/trim_table.inc`.
+
+### Residual after trim
+
+| where | temperature | trim | untrimmed | trimmed | from 47 mV/dec | source |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V | 27 C | -7 | 49.97 | 47.11 | +0.22% | resp, extracted, CI run of 96bc8bd |
+| slow_cold, ss, 3.0 V, passives wcs | 0 C | +4 | 45.21 | 46.69 | -0.65% | the same |
+| fast_hot, ff, 3.6 V, passives bcs | 70 C | -20 | 56.91 | 47.66 | +1.40% | the same |
+
+Over 0 to 70 C the model at the table's code gives 46.65 to 47.30 mV/dec at tt, ss and ff
+(3.3 V, typical passives), against 45.4 to 56.6 mV/dec untrimmed (`make records` on commit
+23fef93, `doc/model_records.md`). At the ten crossings of `make crossings`
+the whole column reads 46.70 to 47.57 mV/dec at the table's code (section "Crossings").
+
+The column-to-column spread is stated apart, because a column's own mismatch is not in the
+table: the slope's sigma over the 40 mismatch samples at slow_cold is 0.067 mV/dec at trim 0
+(`slope_spread`, the CI run of 96bc8bd), and it scales with the gain.
+
+![slope against temperature, trimmed and untrimmed](slope_temperature.png)
 
 ## Column model
 
@@ -350,22 +423,25 @@ select, deselect and calibration edge with the load's large-signal form and
 tau = C NUT / (Iph + Idark). The select kick is a step of pd at select, and the opposite step at deselect. The follower is
 second-order, the calibration current is shared among the pixels whose switch is on (the keeper
 takes its share while calen is low), and the amplifier stores the column at the end of auto-zero
-and settles to vref + OFFSET + G (stored - col) with G = (Cin/Cf) / (1 + (1 + Cin/Cf) / A0).
-The model bench fits every parameter at each corner from block runs (pixel at DC with and
-without the calibration current, a select transient at 10 pA and 0.5 nA, the amplifier's two
-calibration steps and a small step, and the OTA at DC). The table gives the model bench's
-figures in the CI run of f20e3a1, fitted on the extracted cells.
+and settles to vref + OFFSET + G (stored - col). The model takes the sequencer's trim_code as
+the column does: G = (Cin/Cf) ((72 + code) / 122) / (1 + (257/122) / A0), where Cin/Cf is the
+fitted gain at code 50 and 257/122 is the loop's noise gain, which no code changes because
+every unit stays on inm. The model bench fits every parameter at each corner from block runs
+(pixel at DC with and without the calibration current, a select transient at 10 pA and 0.5 nA,
+the amplifier's two calibration steps and a small step, and the OTA at DC). The table gives the
+model bench's figures in the CI run of 96bc8bd, fitted on the extracted cells. The gain law at
+the ends of the code holds within 0.18% on the extraction (`make records` on commit 23fef93).
 
-The effective Cin/Cf is 0.993 to 0.994, against the drawn sc cell's 0.998 on its own. Until
+The effective Cin/Cf at code 50 is 1.0006, against the drawn sc cell's 1.0017 on its own. Until
 commit caba8fa it was 0.968 to 0.973, because the OTA's inm and out port lines ran 0.41 um apart
-in Metal3 and coupled 2.09 fF from inm to out. That capacitance sat in parallel with Cf (75 fF),
-and being wiring it did not follow the MIM corners, which set the old spread. Deleting it alone
-from the extracted netlist gave 0.998 at every corner, while the switches, the column's own
-settling, a later hold and other step sizes each moved the gain by less than 0.03%
-(`doc/notes/closed_loop_gain.md`, model/cds_step.sp on the extracted and schematic cells of
-commit 1b55c66). The OTA's inm and fold_m lines (and inp and fold_p) now swap places, so fold_m,
-a low-impedance node, runs between inm and out, and the 0.29 fF left from inm to out gives most
-of the remaining 0.4 to 0.5%.
+in Metal3 and coupled 2.09 fF from inm to out, in parallel with Cf, which was then 75 fF
+(`doc/notes/closed_loop_gain.md`). The OTA's inm and fold_m lines (and inp and fold_p) now swap
+places, and Cf is 122 units of 2.14 fF, so what is left from inm to out moves the gain by under
+0.1%.
+
+The held-output offset includes the simulator's hold drift up to cycle 15 (about -0.8 mV, see
+"Settling and recovery"), and the amplifier's time constant, now about 77 ns, is fitted with
+that drift taken out (`doc/notes/fit_settling_drift.md`).
 
 | parameter | slow_cold | tt | fast_hot |
 |---|---|---|---|
@@ -374,26 +450,44 @@ of the remaining 0.4 to 0.5%.
 | select kick on pd (mV) | -1.22 | -1.25 | -1.19 |
 | follower gain | 0.849 | 0.856 | 0.859 |
 | calibration current (nA) | 100.1 | 100.7 | 102.3 |
-| Cin/Cf, effective | 0.9944 | 0.9939 | 0.9933 |
+| Cin/Cf at code 50, effective | 1.0006 | 1.0006 | 1.0007 |
 | OTA gain (dB) | 76.8 | 76.7 | 76.2 |
-| held-output offset (mV) | 0.42 | 0.41 | -0.03 |
-| amplifier time constant (ns) | 51.0 | 49.3 | 48.6 |
-| model slope (mV/dec) | 44.92 | 49.60 | 56.41 |
-| transistor slope, reduced column (mV/dec) | 44.97 | 49.67 | 56.53 |
-| slope error (%) | 0.12 | 0.16 | 0.22 |
+| held-output offset (mV) | -0.16 | -0.31 | 0.20 |
+| amplifier time constant (ns) | 78.4 | 76.6 | 76.2 |
+| model slope (mV/dec) | 45.20 | 49.93 | 56.83 |
+| transistor slope, reduced column (mV/dec) | 45.24 | 50.00 | 56.94 |
+| slope error (%) | 0.10 | 0.15 | 0.21 |
 
 The model also carries the records that are too long for CI (`make records` on commit
-e8e0ff3, `doc/model_records.md`): the slope from 0 to 70 C, a frame of 32 rows at each corner
-(worst deviation 0.82 mV at tt) and the recovery over a frame. They predate the OTA's line swap,
-which raised the slope by 2.2 to 2.6%, and were not run again.
+23fef93, `doc/model_records.md`): the slope from 0 to 70 C at tt, ss and ff, untrimmed and at
+the table's code, a frame of 32 rows at each corner (worst deviation 0.84 mV at tt) and the
+recovery over a frame.
 
 ## Crossings
 
-Each block's shortest bench, kick, recover and the whole-column benches resp and power also ran
-outside CI at ten crossings of the rated range (`make crossings`, `doc/crossings.md`, generated
-on commit 3d8a41b with every leaf cell extracted), and five mismatch samples of the fpn bench ran
-at fs, 3.6 V, 70 C. All 100 runs ran through, and every figure held its row's limit, the two
-rows of review M1 included. The extremes were:
+Outside CI, the whole-column resp bench ran at the trim table's code for the temperature at ten
+crossings of the rated range, every leaf cell extracted (`make crossings`, the section "resp at
+trim_from_table=1" of `doc/crossings.md`, on commit b6f4001). Every trimmed slope held
+47 +- 1 mV/dec:
+
+| crossing | trim | trimmed slope (mV/dec) |
+|---|---|---|
+| ss, 3.0 V, 0 C, passives bcs | 4 | 46.70 |
+| ff, 3.0 V, 70 C, passives wcs | -20 | 47.19 |
+| ff, 3.6 V, 0 C, passives bcs | 4 | 47.46 |
+| ss, 3.0 V, 70 C, passives wcs | -20 | 46.86 |
+| ss, 3.6 V, 70 C | -20 | 47.37 |
+| sf, 3.0 V, 0 C | 4 | 46.80 |
+| fs, 3.0 V, 0 C | 4 | 46.98 |
+| sf, 3.6 V, 0 C | 4 | 47.26 |
+| sf, 3.6 V, 70 C | -20 | 47.47 |
+| fs, 3.6 V, 70 C | -20 | 47.57 |
+
+The other sections of `doc/crossings.md` were generated on commit 3d8a41b, before the trim
+network, and were not run again: each block's shortest bench, kick, recover and the
+whole-column benches resp and power at the same ten crossings, and five mismatch samples of the
+fpn bench at fs, 3.6 V, 70 C. All 100 runs ran through, and every figure held its row's limit,
+the two rows of review M1 included. The extremes were (at trim 0, signed-off network):
 
 | crossing | slope (mV/dec) | span (mV) | out after cal (ns) | recovery (us) | kick (mV) | gap (ns) | power (uW) | ls delay (ns) |
 |---|---|---|---|---|---|---|---|---|
@@ -421,7 +515,7 @@ sink, calibration source, bias, break-before-make stage and level shifter by
 bias block's reference and copy units are one 4/2 um device in one orientation, with dummies at
 the row ends; in the bias block the reference and copy strings interleave unit by unit, and the
 rhigh resistors have a dummy on each side. The level shifter is drawn at a pitch of 6.8 um, so
-the row of 67 tiles to 455.6 um. Each cell passes the kit's DRC deck and LVS in its
+the row of 73 tiles to 496.4 um. Each cell passes the kit's DRC deck and LVS in its
 configuration of kind analog, and its row is simulated on its extraction, in the CI run of
 f20e3a1.
 
