@@ -88,6 +88,17 @@ areset_inverter rst_n rst_bar clock_inverter
 aaz_held [az_logic rst_bar] az_held reset_or
 .model reset_or d_or rise_delay=1e-12 fall_delay=1e-12
 
+* The trim code reads 0 until that edge too, and would then step to the reset code, unit
+* code 50 (110010), switching 50 units' plates on an edge that no time point marks. Each
+* line is held at its bit of the reset code while rst_n is low.
+atrim_held5 [trim_code5 rst_bar] trim_held5 reset_or
+atrim_held4 [trim_code4 rst_bar] trim_held4 reset_or
+atrim_held3 [trim_code3 rst_n] trim_held3 reset_and
+atrim_held2 [trim_code2 rst_n] trim_held2 reset_and
+atrim_held1 [trim_code1 rst_bar] trim_held1 reset_or
+atrim_held0 [trim_code0 rst_n] trim_held0 reset_and
+.model reset_and d_and rise_delay=1e-12 fall_delay=1e-12
+
 * BRIDGES TO 1.2 V
 abridge [sel0_logic sel1_logic sel2_logic sel3_logic sel4_logic sel5_logic sel6_logic sel7_logic
 + sel8_logic sel9_logic sel10_logic sel11_logic sel12_logic sel13_logic sel14_logic sel15_logic
@@ -248,7 +259,7 @@ xshift_amp vddl vdd gnd amp_buffer amp ampb hinlog_ls
 xshift_calen vddl vdd gnd calen_buffer calen calenb hinlog_ls
 
 * TRIM LINES
-atrim_bridge [trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5]
+atrim_bridge [trim_held0 trim_held1 trim_held2 trim_held3 trim_held4 trim_held5]
 + [trim0_bridge trim1_bridge trim2_bridge trim3_bridge trim4_bridge trim5_bridge] bridge
 btrim0 trim0_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/1) - 2*floor((50 + trim_table(temper))/2)) : v(trim0_bridge)
 btrim1 trim1_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/2) - 2*floor((50 + trim_table(temper))/4)) : v(trim1_bridge)

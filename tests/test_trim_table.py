@@ -165,3 +165,33 @@ def test_units_and_codes_agree():
     assert model["CODE_ZERO"] == fit.CODE_ZERO == trim_table.CODE_ZERO == sequencer["TRIM_ZERO"]
     assert (sequencer["TRIM_MIN"], sequencer["TRIM_MAX"]) == (trim_table.TRIM_MIN, trim_table.TRIM_MAX)
     assert fit.CODE_ENDS == (fit.CODE_ZERO + trim_table.TRIM_MIN, fit.CODE_ZERO + trim_table.TRIM_MAX)
+
+
+def reset_code_of_drive(text):
+    """Unit code that benches/sequencer.inc holds on the trim lines while rst_n is low."""
+    import re
+    found = re.findall(r"^atrim_held(\d) \[trim_code\1 (rst_bar|rst_n)\] trim_held\1 reset_(or|and)$", text, re.M)
+    if sorted(int(bit) for bit, _, _ in found) != list(range(6)):
+        raise ValueError("the drive does not hold all six trim lines")
+    code = 0
+    for bit, level, gate in found:
+        if (level, gate) not in (("rst_bar", "or"), ("rst_n", "and")):
+            raise ValueError(f"trim line {bit} is held with {level} through {gate}")
+        code |= (gate == "or") << int(bit)
+    return code
+
+
+def test_drive_holds_the_reset_code():
+    text = (pathlib.Path(ROOT) / "benches" / "sequencer.inc").read_text()
+    assert reset_code_of_drive(text) == integer_parameters("rtl/hinlog_seq.sv")["TRIM_ZERO"]
+
+
+def test_drive_hold_with_a_bit_flipped_reads_another_code():
+    text = (pathlib.Path(ROOT) / "benches" / "sequencer.inc").read_text()
+    flipped = text.replace("atrim_held3 [trim_code3 rst_n] trim_held3 reset_and",
+                           "atrim_held3 [trim_code3 rst_bar] trim_held3 reset_or")
+    assert reset_code_of_drive(flipped) == 58
+    with pytest.raises(ValueError):
+        reset_code_of_drive(text.replace("atrim_held0 ", "* atrim_held0 "))
+    with pytest.raises(ValueError):
+        reset_code_of_drive(text.replace("[trim_code2 rst_n] trim_held2 reset_and", "[trim_code2 rst_n] trim_held2 reset_or"))

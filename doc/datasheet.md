@@ -125,45 +125,52 @@ occurred and its margin to that limit.
 
 | row | limit | schematic | extracted | margin | unit |
 |---|---|---|---|---|---|
-| slope | 35 to 65 | 56.5 (fast_hot) | 56.5 (fast_hot) | 8.52 | mV/dec |
-| linearity | at most 12 | 0.611 (tt) | 0.749 (tt) | 11.3 | mV |
-| span | 105 to 195 | 169 (fast_hot) | 169 (fast_hot) | 26.3 | mV |
-| frame, 32 rows at tt | at most 12 | stopped | 0.947 | 11.1 | mV |
-| fpn_10p, sigma | at most 4 | 0.696 (slow_cold) | 0.62 (slow_cold) | 3.38 | mV |
-| fpn_1n, sigma | at most 4 | 0.569 (slow_cold) | 0.472 (slow_cold) | 3.53 | mV |
-| fpn_10n, sigma | at most 4 | 0.489 (slow_cold) | 0.42 (slow_cold) | 3.58 | mV |
-| fpn_raw, sigma before correction | reported | 13.1 (slow_cold) | 11.8 (slow_cold) |  | mV |
-| col_headroom at 110 nA | at least 400 | 1020 (sample 16) | 1023 (sample 19) | 623 | mV |
-| sink_saturated | at least 0 | 814 (sample 16) | 821 (sample 11) | 821 | mV |
-| settle_col_select | at most 1000 | 95.1 (fast_hot) | 98 (fast_hot) | 902 | ns |
-| settle_col_cal | at most 1000 | 264 (fast_hot) | 345 (fast_hot) | 655 | ns |
-| settle_out_select | at most 1000 | 123 (fast_hot) | 131 (fast_hot) | 869 | ns |
-| settle_out_cal | at most 1000 | 395 (fast_hot) | 466 (fast_hot) | 534 | ns |
+| slope | 35 to 65 | 56.5 (fast_hot) | 56.9 (fast_hot) | 8.09 | mV/dec |
+| trim_slope, at the trim table's code | 46 to 48 | 46.3 (slow_cold) | 47.7 (fast_hot) | 0.343 | mV/dec |
+| linearity | at most 12 | 0.647 (tt) | 0.7 (fast_hot) | 11.3 | mV |
+| span | 105 to 195 | 169 (fast_hot) | 170 (fast_hot) | 25 | mV |
+| frame, 32 rows at tt | at most 12 | stopped | 0.946 | 11.1 | mV |
+| fpn_10p, sigma | at most 4 | 0.461 (slow_cold) | 0.432 (slow_cold) | 3.57 | mV |
+| fpn_1n, sigma | at most 4 | 0.402 (slow_cold) | 0.373 (slow_cold) | 3.63 | mV |
+| fpn_10n, sigma | at most 4 | 0.369 (slow_cold) | 0.327 (slow_cold) | 3.67 | mV |
+| fpn_raw, sigma before correction | reported | 11.6 (slow_cold) | 13.4 (slow_cold) |  | mV |
+| col_headroom at 110 nA | at least 400 | 1015 (sample 15) | 1019 (sample 29) | 619 | mV |
+| sink_saturated | at least 0 | 814 (sample 15) | 820 (sample 29) | 820 | mV |
+| settle_col_select | at most 1000 | 179 (fast_hot) | 219 (fast_hot) | 781 | ns |
+| settle_col_cal | at most 1000 | 337 (fast_hot) | 564 (fast_hot) | 436 | ns |
+| settle_out_select | at most 1000 | 180 (fast_hot) | 214 (fast_hot) | 786 | ns |
+| settle_out_cal | at most 1000 | 433 (fast_hot) | 664 (fast_hot) | 336 | ns |
+| trim_settle_col_select, code 63 | at most 1000 | 196 (fast_hot) | 245 (fast_hot) | 755 | ns |
+| trim_settle_col_cal, code 63 | at most 1000 | 354 (fast_hot) | 621 (fast_hot) | 379 | ns |
+| trim_settle_out_select, code 63 | at most 1000 | 191 (fast_hot) | 227 (fast_hot) | 773 | ns |
+| trim_settle_out_cal, code 63 | at most 1000 | 451 (fast_hot) | 724 (fast_hot) | 276 | ns |
 | recovery at 10 pA | at most 1000 | 431 (fast_hot) | 442 (fast_hot) | 558 | us |
-| power at tt | at most 60 | 40.6 | 40.6 | 19.4 | uW |
-| stability, auto-zero loop | at least 60 | 77.6 (fast_hot) | 76.6 (fast_hot) | 16.6 | deg |
-| noise at 10 pA, estimate (stretch) | at most 1 | 0.478 (fast_hot) | 0.463 (fast_hot) | 0.537 | mV rms |
-| model_slope, model against transistors | at most 3 |  | 0.216 (fast_hot) | 2.78 | % |
+| power at tt | at most 60 | 40.6 | 40.7 | 19.3 | uW |
+| stability, auto-zero loop | at least 60 | 82.3 (fast_hot) | 80.8 (fast_hot) | 20.8 | deg |
+| noise at 10 pA, estimate (stretch) | at most 1 | 0.474 (fast_hot) | 0.45 (fast_hot) | 0.55 | mV rms |
+| trim_noise_low, code 29 (stretch) | at most 1 | 0.447 (fast_hot) | 0.424 (fast_hot) | 0.576 | mV rms |
+| trim_noise_high, code 63 (stretch) | at most 1 | 0.492 (fast_hot) | 0.466 (fast_hot) | 0.534 | mV rms |
+| model_slope, model against transistors | at most 3 |  | 0.207 (fast_hot) | 2.79 | % |
 | seq_bench, model and RTL | 0 |  | 0 |  | errors |
 | seq_reset, RTL | 0 |  | 0 |  | outputs |
 | seq_route, routed netlist | 0 |  | 0 |  | violations |
 | seq_setup_slow, 5% derate | at least 0 |  | 9.09 | 9.09 | ns |
-| seq_hold_slow, 5% derate | at least 0 |  | 0.342 | 0.342 | ns |
+| seq_hold_slow, 5% derate | at least 0 |  | 0.345 | 0.345 | ns |
 | seq_setup_fast, 5% derate | at least 0 |  | 9.62 | 9.62 | ns |
-| seq_hold_fast, 5% derate | at least 0 |  | 0.11 | 0.11 | ns |
+| seq_hold_fast, 5% derate | at least 0 |  | 0.114 | 0.114 | ns |
 
 | row | limit | schematic | extracted | unit | what it bounds |
 |---|---|---|---|---|---|
 | kick_pd | at most 4 | 2.42 (fast_hot) | 1.49 (fast_hot) | mV | select kick on pd |
-| kick_drift_500p | at most 2 | 0.554 (fast_hot) | 0.11 (fast_hot) | mV | column drift after select |
-| kick_drift_300p | at most 2 | 0.409 (fast_hot) | 0.238 (fast_hot) | mV | column drift after select |
-| openloop_corners | at most 150 | 71.2 (fast_hot) | 54.6 (fast_hot) | mV | out during the break before make |
-| openloop_samples | at most 150 | 61.9 (sample 4) | 43.3 (sample 26) | mV | the same over the 40 samples |
-| hold_droop | at most 1 | 0.005 (fast_hot) | 0.018 (fast_hot) | mV | held output from cycle 15 to cycle 63 |
-| slope_spread, sigma (stretch) | reported | 0.107 (slow_cold) | 0.119 (slow_cold) | mV/dec | slope over the 40 samples |
+| kick_drift_500p | at most 2 | 0.557 (fast_hot) | 0.106 (fast_hot) | mV | column drift after select |
+| kick_drift_300p | at most 2 | 0.41 (fast_hot) | 0.243 (fast_hot) | mV | column drift after select |
+| openloop_corners | at most 150 | 33.9 (fast_hot) | 15.1 (fast_hot) | mV | out during the break before make |
+| openloop_samples | at most 150 | 25.4 (sample 28) | 11.7 (sample 7) | mV | the same over the 40 samples |
+| hold_droop | at most 1 | 3.71 (tt) | 3.44 (tt) | mV | held output from cycle 15 to cycle 63; open, a drift of the simulation (section "Settling and recovery") |
+| slope_spread, sigma (stretch) | reported | 0.0822 (slow_cold) | 0.0672 (slow_cold) | mV/dec | slope over the 40 samples |
 | nov_gap | 10 to 100 | 28 (fast_hot) | 27.1 (fast_hot) | ns | break before make |
 | ls_delay | at most 20 | 3.66 (slow_cold) | 3.77 (slow_cold) | ns | level shifter |
-| ls_swing | at least 99 | 100 (fast_hot) | 100 (fast_hot) | % of vdd | level shifter |
+| ls_swing | at least 99 | 100 (fast_hot) | 100 (tt) | % of vdd | level shifter |
 | ls_gate_stress, fast_hot | at most 1.5 | 0 (fast_hot) | 0 (fast_hot) | V | hv devices under 0.6 um in the shifter (there are none) |
 | ls_stress_over_vdd | at most 0.1 | 0.0485 (fast_hot) | 0.0483 (fast_hot) | V | largest hv gate voltage of the shifter less vdd |
 | ls_junction_forward | at most 0.2 | 0.0835 (slow_cold) | 0.0531 (slow_cold) | V | largest forward junction voltage of the shifter |
@@ -172,8 +179,8 @@ occurred and its margin to that limit.
 | sink_current | 0.95 to 1.05 | 0.984 (slow_cold) | 0.984 (slow_cold) | uA | bias copy |
 | cal_current | 90 to 110 | 102 (fast_hot) | 102 (fast_hot) | nA | bias copy |
 | ota_current | 6 to 9 | 8.09 (fast_hot) | 8.09 (fast_hot) | uA | bias copy |
-| cds_error | -15 to 15 | 2.36 (tt) | -1.93 (fast_hot) | mV | held-output offset |
-| stability_amp | at least 60 | 86.3 (fast_hot) | 86 (fast_hot) | deg | amplify loop |
+| cds_error | -15 to 15 | 0.506 (fast_hot) | 0.272 (fast_hot) | mV | held-output offset |
+| stability_amp | at least 60 | 91.8 (fast_hot) | 98 (slow_cold) | deg | amplify loop |
 | model_ical | 90 to 110 |  | 102 (fast_hot) | nA | calibration current as the model bench fits it |
 | seq_schedule | 0 |  | 0 |  | sequencer outputs against the line schedule |
 | gate_schedule, gate_reset, gate_bench | 0 |  | 0, 0, 0 |  | both testbenches on the routed netlist |
@@ -188,10 +195,12 @@ The charge-sensitive rows (kicks, open loop, held-output offset and the shifter'
 bracket silicon, because an extracted MOS loses part of its gate overlap and fringe capacitance,
 which the kit's extraction does not restore, so the extraction reads them low. The schematic,
 which keeps the model's whole estimate and none of the wiring loads, reads them high. With S1's
-dummy at 0.45 um, centred between the two, the held-output offset (`cds_error`) is 2.16 to 2.36
-mV on the schematic and -1.04 to -1.93 mV extracted (`signoff sim signoff/hinlog.toml cds`, with
-and without `--schematic`, on the circuits of commit 281711d, `doc/notes/amplifier.md`), so
-silicon's offset lies within about 2.5 mV of zero.
+dummy at 0.45 um, centred between the two on the signed-off network, the held-output offset
+(`cds_error`) was 2.16 to 2.36 mV on the schematic and -1.04 to -1.93 mV extracted. With the
+trim network's 0.56 pF on inm the same charge moves the output about a quarter as much: 0.003
+to 0.51 mV on the schematic and -0.23 to 0.27 mV extracted (the CI run of 96bc8bd). Both include the simulator's hold drift of
+about -0.8 mV up to cycle 15 (`doc/notes/hold_drift.md`); without it they would read about
+0.6 to 1.3 mV, so silicon's offset lies within about 1.5 mV of zero.
 
 A figure in the sections below that names no run comes from the CI run of ae6fe4c, in which
 the OTA, the switched-capacitor network and the pixel pair were extracted and the other cells
@@ -363,7 +372,11 @@ These are the rows `sc_gain`, `trim_gain_low`, `trim_gain_high` and `trim_step` 
 carries about 5% more wiring than the average unit, which is why the step at code 50 is 0.86%
 rather than 0.82%. The 257 units are placed common-centroid in one orientation inside a ring
 of 72 dummies, with the top plates strapped by TopMetal1 bars 1.64 um wide. The six trim lines
-are static 1.2 V lines from the sequencer through six more `hinlog_ls` (73 in all).
+are static 1.2 V lines from the sequencer through six more `hinlog_ls` (73 in all). The
+switches' junctions and leakage land on col and vref, which are driven, and never on inm: at
+fast_hot, with col at 1.0 or 2.1 V, the drawn cell draws under 1 pA from col and from vref at
+codes 29 and 63 (a DC operating point of the cell extracted in the CI run of 96bc8bd, in a deck
+that is not part of the project).
 
 ### Interface
 
@@ -517,12 +530,12 @@ the row ends; in the bias block the reference and copy strings interleave unit b
 rhigh resistors have a dummy on each side. The level shifter is drawn at a pitch of 6.8 um, so
 the row of 73 tiles to 496.4 um. Each cell passes the kit's DRC deck and LVS in its
 configuration of kind analog, and its row is simulated on its extraction, in the CI run of
-f20e3a1.
+96bc8bd.
 
 | cell | size (um) | row on the cell, extracted, over the three corners | limit |
 |---|---|---|---|
 | hinlog_ota | 31.0 x 32.4 | open-loop gain 76.2 to 76.9 dB | at least 60 dB |
-| hinlog_sc | 60.2 x 57.6 | Cin/Cf 1.002 at code 50 (`signoff run signoff/hinlog_sc.toml` on ae46f5d) | 0.98 to 1.02 |
+| hinlog_sc | 60.2 x 57.6 | gain 1.002 at trim 0, 0.831 at code 29 and 1.109 at code 63; step 0.990% at code 29 | 0.98 to 1.02; at most 0.835; at least 1.10; at most 1% |
 | hinlog_pix2 | 18.0 x 16.0 | pd slope 54.3 to 67.5 mV/dec | 50 to 72 mV/dec |
 | hinlog_sink | 15.4 x 7.9 | current 0.984 to 1.001 uA; compliance 203 to 222 mV | 0.95 to 1.05 uA; at most 300 mV |
 | hinlog_cal | 42.6 x 15.6 | current 100.1 to 102.2 nA | 90 to 110 nA |

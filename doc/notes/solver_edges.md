@@ -41,6 +41,22 @@ the sequencer's schedule, the d_cosim delay or the line lengths and the time poi
 
 With the time points frame runs at a relative tolerance of 1e-3 again, like resp and power.
 
+## The trim code at the first clock edge
+
+With the trim network in the column, frame and power on the schematic at tt stopped with
+"Timestep too small" on iref at 254.14 ns (`signoff sim signoff/hinlog.toml frame power
+--corner tt --schematic` on commit 96bc8bd). That instant is the first clock edge plus the
+d_cosim delay, where the sequencer first drives its outputs. Its registers take rst_n only at
+that edge, so until then trim_code read 0, and at the edge it stepped to the reset code 50:
+three trim lines flipped at once and 50 units' plates swung from vref to col through their
+shifters, on an edge that no time point marks. The extracted runs in CI took the same step and
+ran through.
+
+The bench's drive now holds each trim line at its bit of the reset code while rst_n is low, as
+it already does for az (`benches/sequencer.inc`), so no line moves at that edge, and
+`tests/test_trim_table.py` fails if the held pattern and TRIM_ZERO part. A code now changes
+only at the start of a frame, on the marked cycle-0 event.
+
 ## Open: frame on the schematic
 
 With every cell from its schematic (`signoff sim signoff/hinlog.toml frame --corner tt
