@@ -281,8 +281,11 @@ run that covers the case now.
        d_cosim delay or the line lengths and the time points part); every
        whole-column bench at the three corners and the 40 fpn samples in
        CI; every crossing of ``make crossings`` (``doc/crossings.md``).
-       Open: frame on the schematic still stops once, at a cycle-0 event
-       (``doc/notes/solver_edges.md``)
+       The trim code's step at the sequencer's first edge stopped frame and
+       power on the schematic; the drive now holds the reset code until then,
+       and ``tests/test_trim_table.py`` ties that hold to TRIM_ZERO. frame on
+       the schematic then ran the whole frame at tt (commit f09477f,
+       ``doc/notes/solver_edges.md``)
    * - D2
      - M1 was still open (see M1).
      - serious

@@ -71,7 +71,7 @@ occurred and its margin to that limit.
 | trim_slope, at the trim table's code | 46 to 48 | 46.3 (slow_cold) | 47.7 (fast_hot) | 0.343 | mV/dec |
 | linearity | at most 12 | 0.647 (tt) | 0.7 (fast_hot) | 11.3 | mV |
 | span | 105 to 195 | 169 (fast_hot) | 170 (fast_hot) | 25 | mV |
-| frame, 32 rows at tt | at most 12 | stopped | 0.946 | 11.1 | mV |
+| frame, 32 rows at tt | at most 12 | 0.772 | 0.946 | 11.1 | mV |
 | fpn_10p, sigma | at most 4 | 0.461 (slow_cold) | 0.432 (slow_cold) | 3.57 | mV |
 | fpn_1n, sigma | at most 4 | 0.402 (slow_cold) | 0.373 (slow_cold) | 3.63 | mV |
 | fpn_10n, sigma | at most 4 | 0.369 (slow_cold) | 0.327 (slow_cold) | 3.67 | mV |
@@ -141,10 +141,12 @@ to 0.51 mV on the schematic and -0.23 to 0.27 mV extracted (the CI run of 96bc8b
 about -0.8 mV up to cycle 15 (`doc/notes/hold_drift.md`); without it they would read about
 0.6 to 1.3 mV, so silicon's offset lies within about 1.5 mV of zero.
 
-On the schematic the frame at tt stopped with "Timestep too small" at the cycle-0 event of row
-18, where every step after the event failed down to 3e-19 s. It ran through on the extraction,
-and every other bench ran through on the schematic. The trace is in `doc/notes/solver_edges.md`,
-and the cause is not found.
+On the schematic, frame and power at tt first stopped at 254 ns, where the sequencer's trim code
+stepped from 0 to its reset code on an unmarked edge. The drive now holds the trim lines at the
+reset code until that edge (commit f09477f), and both then ran through on the schematic, frame
+past the cycle-0 event of row 18 where it had stopped before the trim network
+(`doc/notes/solver_edges.md`). Their schematic figures come from those runs of f09477f; every
+other schematic figure comes from the circuits of 96bc8bd, which differ only in that hold.
 
 Each level shifter pulls its latch down through a thin-oxide NMOS under an hv cascode whose
 gate is on vddl, so a falling input edge lands on the cascode's source and no longer kicks a

@@ -129,7 +129,7 @@ occurred and its margin to that limit.
 | trim_slope, at the trim table's code | 46 to 48 | 46.3 (slow_cold) | 47.7 (fast_hot) | 0.343 | mV/dec |
 | linearity | at most 12 | 0.647 (tt) | 0.7 (fast_hot) | 11.3 | mV |
 | span | 105 to 195 | 169 (fast_hot) | 170 (fast_hot) | 25 | mV |
-| frame, 32 rows at tt | at most 12 | stopped | 0.946 | 11.1 | mV |
+| frame, 32 rows at tt | at most 12 | 0.772 | 0.946 | 11.1 | mV |
 | fpn_10p, sigma | at most 4 | 0.461 (slow_cold) | 0.432 (slow_cold) | 3.57 | mV |
 | fpn_1n, sigma | at most 4 | 0.402 (slow_cold) | 0.373 (slow_cold) | 3.63 | mV |
 | fpn_10n, sigma | at most 4 | 0.369 (slow_cold) | 0.327 (slow_cold) | 3.67 | mV |
@@ -187,9 +187,12 @@ occurred and its margin to that limit.
 | trim_reset, trim_capture, trim_midframe, trim_skew, trim_clamp | 0 |  | 0, 0, 0, 0, 0 |  | the slope-trim code in the sequencer's testbench |
 | gate_trim_reset, gate_trim_capture, gate_trim_midframe, gate_trim_skew, gate_trim_clamp | 0 |  | 0, 0, 0, 0, 0 |  | the same on the routed netlist |
 
-On the schematic the frame at tt stopped with "Timestep too small" at the cycle-0 event of row
-18, so its schematic figure is missing. It ran through on the extraction, and the trace is in
-`doc/notes/solver_edges.md`.
+On the schematic, frame and power at tt first stopped at 254 ns, where the sequencer's trim code
+stepped from 0 to its reset code on an unmarked edge. The drive now holds the trim lines at the
+reset code until that edge (commit f09477f), and both then ran through on the schematic, frame
+past the cycle-0 event of row 18 where it had stopped before the trim network
+(`doc/notes/solver_edges.md`). Their schematic figures come from those runs of f09477f; every
+other schematic figure comes from the circuits of 96bc8bd, which differ only in that hold.
 
 The charge-sensitive rows (kicks, open loop, held-output offset and the shifter's stress)
 bracket silicon, because an extracted MOS loses part of its gate overlap and fringe capacitance,

@@ -57,7 +57,11 @@ it already does for az (`benches/sequencer.inc`), so no line moves at that edge,
 `tests/test_trim_table.py` fails if the held pattern and TRIM_ZERO part. A code now changes
 only at the start of a frame, on the marked cycle-0 event.
 
-## Open: frame on the schematic
+## Formerly open: frame on the schematic
+
+With the drive's trim hold (commit f09477f) frame on the schematic at tt ran through the whole
+frame, this event included (0.772 mV). What follows is the earlier trace, kept for the record.
+
 
 With every cell from its schematic (`signoff sim signoff/hinlog.toml frame --corner tt
 --schematic` on the circuits of commit f20e3a1), frame stopped with "Timestep too small" at
