@@ -295,16 +295,18 @@ and the short benches (kick, cds, settle and ls) from `benches/short_benches.tom
 
 ## CI time
 
-`bash .ci/run` on commit f20e3a1, the run of the results above, in a fresh clone with an empty
-HOME on an 8-core machine with nothing else running, took 24.9 minutes of wall time and 124.8
-core-minutes (user and system time of the whole `.ci/run`, from `/usr/bin/time`). The main
-configuration's rows took 1000 s of that, the length of the single frame run at tt (16.7
-minutes on one core at a relative tolerance of 1e-3), its four faults 282 s, and the other ten
-configurations, `signoff/hinlog_schematic.toml` the longest at about 3 minutes, the rest.
+`bash .ci/run` on commit 3f7c11f in a fresh clone with an empty HOME, on an 8-core machine with
+nothing else running, took 37.9 minutes of wall time and 175.2 core-minutes (user and system
+time of the whole `.ci/run`, from `/usr/bin/time`), exit 0, with the same verdicts as the run
+of the results above. The main configuration's rows took 1763 s of that and its four faults
+268 s.
 
-That is above the aim of about 100 core-minutes. Single runs of this session on the same
-machine put the largest shares at about 46 core-minutes for the 40 fpn samples, 21 for resp at
-the three corners (14 of them at slow_cold), 17 for frame and 9 each for power and the model
-bench. The run of 1b55c66, with the signed-off shifter, no time points and frame at 1e-4,
-took 96.4 core-minutes. On 2 cores the 124.8 core-minutes would take about 65 minutes of CI's
-120, with frame running beside the rest. That is an estimate, since no 2-core run was made.
+That is well above the aim of about 100 core-minutes. From the run folders, the largest shares
+are about 64 core-minutes for the 40 fpn samples, 22 for resp at the three corners and 21 more
+for resp at the trim table's code, 17 for frame and 10 for settle at trim 0 and at code 63. The
+trim network's 257 capacitor units, each with the kit's internal node, make every bench that
+holds the amplifier about 1.3 to 1.5 times slower: an fpn sample took 99 s against 65 s on the
+signed-off column. fpn at a relative tolerance of 1e-3 would save about a third of its share but
+stopped in 3 of 40 samples (`doc/notes/fpn_timestep.md`). The run of f20e3a1, before the trim
+network, took 124.8 core-minutes. On 2 cores the 175 core-minutes would take about 90 minutes of
+CI's 120, with frame running beside the rest; that is an estimate, since no 2-core run was made.
