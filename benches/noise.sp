@@ -100,20 +100,14 @@ cwire_calln calln 0 7f
 * so out moves by Q/Cf at any code. Weights are in units over the 122 of Cf, and
 * every trim bit is taken at its own plate, which follows col or vref by its code.
 * Cf's own share (inm against f, which s2 holds on vref) is kT/C that v(col, inm)
-* left out. Hand check: at code 50 the col side alone is within 4% of v(col, inm).
-bsample_col sample_col 0 v = (72*v(xcds.inm, col) +
-+ trim_bit(trim_code, 0)*v(xcds.inm, xcds.xsc.plate0) + 2*trim_bit(trim_code, 1)*v(xcds.inm, xcds.xsc.plate1) +
-+ 4*trim_bit(trim_code, 2)*v(xcds.inm, xcds.xsc.plate2) + 8*trim_bit(trim_code, 3)*v(xcds.inm, xcds.xsc.plate3) +
-+ 16*trim_bit(trim_code, 4)*v(xcds.inm, xcds.xsc.plate4) + 32*trim_bit(trim_code, 5)*v(xcds.inm, xcds.xsc.plate5))/122
+* left out. At code 50 the col side alone came within 4% of the old v(col, inm)
+* (tt, schematic and extracted, commit 88a732c).
 bsample sample 0 v = (72*v(xcds.inm, col) + 122*v(xcds.inm, xcds.xsc.f) +
 + v(xcds.inm, xcds.xsc.plate0) + 2*v(xcds.inm, xcds.xsc.plate1) + 4*v(xcds.inm, xcds.xsc.plate2) +
 + 8*v(xcds.inm, xcds.xsc.plate3) + 16*v(xcds.inm, xcds.xsc.plate4) + 32*v(xcds.inm, xcds.xsc.plate5))/122
 
 .control
 * SIGNAL SAMPLE: auto-zero on the 10 pA level
-noise v(sample_col) vsel_ctl dec 10 1 1g
-let sample_col_v = onoise_total
-set sample_col_total = $&sample_col_v
 noise v(sample) vsel_ctl dec 10 1 1g
 let sample_v = onoise_total
 set sample_total = $&sample_v
@@ -128,8 +122,6 @@ let sample_v = $sample_total
 let out_mv_rms = 1e3*sqrt(sample_v^2 + hold_v^2)
 let sample_mv_rms = 1e3*sample_v
 let hold_mv_rms = 1e3*hold_v
-let sample_col_mv_rms = 1e3*$sample_col_total
-echo "sample_col_mv_rms = $&sample_col_mv_rms"
 echo "sample_mv_rms = $&sample_mv_rms"
 echo "hold_mv_rms = $&hold_mv_rms"
 echo "out_mv_rms = $&out_mv_rms"

@@ -12,6 +12,7 @@
 * in its testbench.
 .param trim_from_table=0
 .include benches/trim_table.inc
+.include benches/trim_bit.inc
 
 * SWITCHING TIME POINTS
 * Cycle 0 of line 0 starts on the clock edge at 6.5 clocks (CLOCK AND RESET below), and the
@@ -261,12 +262,12 @@ xshift_calen vddl vdd gnd calen_buffer calen calenb hinlog_ls
 * TRIM LINES
 atrim_bridge [trim_held0 trim_held1 trim_held2 trim_held3 trim_held4 trim_held5]
 + [trim0_bridge trim1_bridge trim2_bridge trim3_bridge trim4_bridge trim5_bridge] bridge
-btrim0 trim0_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/1) - 2*floor((50 + trim_table(temper))/2)) : v(trim0_bridge)
-btrim1 trim1_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/2) - 2*floor((50 + trim_table(temper))/4)) : v(trim1_bridge)
-btrim2 trim2_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/4) - 2*floor((50 + trim_table(temper))/8)) : v(trim2_bridge)
-btrim3 trim3_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/8) - 2*floor((50 + trim_table(temper))/16)) : v(trim3_bridge)
-btrim4 trim4_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/16) - 2*floor((50 + trim_table(temper))/32)) : v(trim4_bridge)
-btrim5 trim5_in gnd v={trim_from_table} > 0.5 ? {vddl}*(floor((50 + trim_table(temper))/32) - 2*floor((50 + trim_table(temper))/64)) : v(trim5_bridge)
+btrim0 trim0_in gnd v={trim_from_table} > 0.5 ? {vddl}*trim_bit(50 + trim_table(temper), 0) : v(trim0_bridge)
+btrim1 trim1_in gnd v={trim_from_table} > 0.5 ? {vddl}*trim_bit(50 + trim_table(temper), 1) : v(trim1_bridge)
+btrim2 trim2_in gnd v={trim_from_table} > 0.5 ? {vddl}*trim_bit(50 + trim_table(temper), 2) : v(trim2_bridge)
+btrim3 trim3_in gnd v={trim_from_table} > 0.5 ? {vddl}*trim_bit(50 + trim_table(temper), 3) : v(trim3_bridge)
+btrim4 trim4_in gnd v={trim_from_table} > 0.5 ? {vddl}*trim_bit(50 + trim_table(temper), 4) : v(trim4_bridge)
+btrim5 trim5_in gnd v={trim_from_table} > 0.5 ? {vddl}*trim_bit(50 + trim_table(temper), 5) : v(trim5_bridge)
 xbuffer_trim0 trim0_buffer trim0_in vbuf gnd sg13g2_buf_1
 xbuffer_trim1 trim1_buffer trim1_in vbuf gnd sg13g2_buf_1
 xbuffer_trim2 trim2_buffer trim2_in vbuf gnd sg13g2_buf_1

@@ -2,7 +2,7 @@
 * The trim lines at vdd level for the unit code trim_code, as the shifters hold them
 * through a frame. Code 50 is the signed-off gain, and the sequencer clamps to 29 to 63.
 .param trim_code=50
-.func trim_bit(code, bit) {floor(code/pow(2, bit)) - 2*floor(code/pow(2, bit + 1))}
+.include benches/trim_bit.inc
 vtrim_line0 trim0 0 {vdd*trim_bit(trim_code, 0)}
 vtrim_line1 trim1 0 {vdd*trim_bit(trim_code, 1)}
 vtrim_line2 trim2 0 {vdd*trim_bit(trim_code, 2)}

@@ -2,7 +2,7 @@
 * Static 1.2 V levels for the unit code trim_code pass a kit buffer on vbuf and a
 * hinlog_ls each, as in the drive. Code 50 is the signed-off gain.
 .param trim_code=50
-.func trim_bit(code, bit) {floor(code/pow(2, bit)) - 2*floor(code/pow(2, bit + 1))}
+.include benches/trim_bit.inc
 vtrim_level0 a_trim0 0 {vddl*trim_bit(trim_code, 0)}
 vtrim_level1 a_trim1 0 {vddl*trim_bit(trim_code, 1)}
 vtrim_level2 a_trim2 0 {vddl*trim_bit(trim_code, 2)}

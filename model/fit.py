@@ -22,11 +22,11 @@ TRIM_LINES = [f"trim{bit}" for bit in range(6)] + [f"trim{bit}_bar" for bit in r
 # CAPACITOR UNITS
 # Every unit of the code stays on inm, to col or to vref, so the loop's noise gain
 # does not move with the code.
-CF_UNITS = 122
+CF_UNITS = trim_table.UNITS_ZERO
 CIN_UNITS = 72
 TRIM_UNITS = 63
-CODE_ZERO = 50
-CODE_ENDS = (29, 63)       # the sequencer's clamp, trim -21 and +13
+CODE_ZERO = trim_table.CODE_ZERO
+CODE_ENDS = (CODE_ZERO + trim_table.TRIM_MIN, CODE_ZERO + trim_table.TRIM_MAX)   # the sequencer's clamp
 NOISE_GAIN = (CF_UNITS + CIN_UNITS + TRIM_UNITS) / CF_UNITS
 
 
@@ -119,7 +119,7 @@ def relax(start, level, current, cpd, nut, seconds):
 
 def nominal_gain(code):
     """Gain at a unit code relative to code 50."""
-    return (CF_UNITS + code - CODE_ZERO) / CF_UNITS
+    return trim_table.gain(code - CODE_ZERO)
 
 
 def cin_cf_from_gain(gain, a0):

@@ -195,3 +195,10 @@ def test_drive_hold_with_a_bit_flipped_reads_another_code():
         reset_code_of_drive(text.replace("atrim_held0 ", "* atrim_held0 "))
     with pytest.raises(ValueError):
         reset_code_of_drive(text.replace("[trim_code2 rst_n] trim_held2 reset_and", "[trim_code2 rst_n] trim_held2 reset_or"))
+
+
+def test_drive_takes_the_table_from_the_reset_code():
+    text = (pathlib.Path(ROOT) / "benches" / "sequencer.inc").read_text()
+    zero = integer_parameters("rtl/hinlog_seq.sv")["TRIM_ZERO"]
+    for bit in range(6):
+        assert f"trim_bit({zero} + trim_table(temper), {bit})" in text
