@@ -258,7 +258,7 @@ run that covers the case now.
        short sc-gain rows at both ends of the code must catch it. The noise
        bench refers every charge sampled on inm through Cf, by unit counts,
        so it holds at any code; it reads 13% more than the old v(col, inm)
-       at code 50, which left out the charge sampled across Cf itself.
+       at code 50 (schematic, tt), which left out the charge sampled across Cf itself.
      - planted faults ``trim_unit_swap_low`` and ``trim_unit_swap_high``
        (rows ``trim_gain_low`` and ``trim_gain_high``); rows
        ``trim_noise_low`` and ``trim_noise_high`` (stretch) and the four

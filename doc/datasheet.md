@@ -219,7 +219,8 @@ column line at 1.24 V. With 110 nA in the pixel (10 nA of light and the calibrat
 column is at 1.02 V in the worst of the 40 samples, against the sink's 1% compliance of 0.20 V:
 820 mV of margin where the specification asks 400 mV above ground. The held output spans 49 to
 232 mV above vref over the corners at trim 0 and 50 to 195 mV at the table's code, inside the
-OTA's range of vref - 0.1 to vref + 0.4 V; code 63 at fast_hot would reach about 258 mV. The
+OTA's range of vref - 0.1 to vref + 0.4 V; code 63 at fast_hot would reach about 258 mV, an estimate from the gain
+at that code. The
 open-loop excursion at the end of auto-zero adds at most 15 mV at the corners and 12 mV over the
 samples, a quarter of what it was with 75 fF on inm (the CI run of 96bc8bd). At fast_hot pd at
 10 pA is 2.95 V and the column 2.04 V.
@@ -257,7 +258,8 @@ independent, so they add in power: 0.41 mV rms at tt and 0.45 mV rms at fast_hot
 0.42 to 0.47 mV rms at fast_hot over the ends of the code (rows `noise`, `trim_noise_low`,
 `trim_noise_high`, the CI run of 96bc8bd), against a stretch limit of 1 mV rms. The sum reads
 about 13% more than the earlier estimate through v(col, inm), which left out the charge sampled
-across Cf.
+across Cf (schematic at tt: 0.379 mV rms with the old bench on commit 2902b46, 0.430 mV rms with
+the new one on bfe4ed8).
 
 ## Settling and recovery
 
@@ -265,7 +267,7 @@ After select the column settles into 2 mV within 219 ns and the output within 21
 calibration switching within 564 and 664 ns (fast_hot, the slowest, extracted, CI run of
 96bc8bd). At trim code 63, where every trim unit loads col, they are 245, 227, 621 and 724 ns
 (rows `trim_settle_*`, limit 1000 ns). The trim network's 257 units and their drawn wiring
-(about 240 fF on f and 185 fF on col) slow the settling after calibration by about 200 ns
+(about 240 fF on f and 185 fF on col, in the extraction of the drawn cell on commit ae46f5d) slow the settling after calibration by about 200 ns
 against the signed-off column. A 10 pA pixel is back within 2 mV of its level 326 to 442 us
 after its calibration ends, against 970 us before its next sample; the model gives 328 to
 446 us (`make records` on commit 23fef93).
@@ -348,7 +350,7 @@ the column model pass on the RTL and on the routed netlist.
 
 The held output's slope is UT ln10 through the load's slope factor, the follower's gain and
 Cin/Cf, so it follows absolute temperature, from 45.6 mV/dec at 0 C to 56.4 mV/dec at 70 C at
-tt. The system reads the temperature, writes the trim that the table below gives for it, and
+tt (model, `make records` on commit 23fef93). The system reads the temperature, writes the trim that the table below gives for it, and
 the column's gain then holds the slope at 47 mV/dec within 1 mV/dec over 0 to 70 C.
 
 ### Network
@@ -395,8 +397,9 @@ that is not part of the project).
 - The code changes only at the start of a frame, so a frame is read at one gain. The first
   frame after a reset always runs at trim 0, and a code staged before the start of a frame
   takes effect at its row 0.
-- The clamp keeps every code within 35 to 65 mV/dec at every corner: code 29 at 0 C and
-  slow process gives about 37 mV/dec, code 63 at 70 C and fast process about 63 mV/dec.
+- The clamp keeps every code within 35 to 65 mV/dec at every corner: code 29 at slow_cold
+  gives about 37 mV/dec, code 63 at fast_hot about 63 mV/dec (estimates from the untrimmed
+  slopes of the CI run of 96bc8bd and the drawn cell's gains at those codes).
 - The rows trim_reset, trim_capture, trim_midframe, trim_skew and trim_clamp count the errors
   of each case in the sequencer's testbench, and the gate_trim rows count them again on the
   routed netlist; all read 0 in the CI run of 96bc8bd. The planted fault trim_one_flop (one

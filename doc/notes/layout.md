@@ -47,3 +47,12 @@ Things worth knowing when reading the new extractions:
   of coupling. They carry no current, so the bias copies are the same as on the schematic.
 - The shifter's extraction keeps the schematic's net names (inb, nset, nreset), so the ls
   bench's probes of inner nodes read the extraction unchanged.
+
+## hinlog_sc with the trim units
+
+The first drawing of the trimmed network ran the bottom-plate tracks of f and col side by side on
+one metal layer under the array, and the extraction coupled 196 fF from f to col, as much as
+three quarters of Cf, loading out in the amplify phase and col at every code. The tracks now
+alternate between Metal4 and Metal3, with f and col in the outer slots and the collectors on
+Metal2, which brought it to 76.8 fF; most of what is left is between neighbouring units' bottom
+plates (extraction of the drawn cell, commit d1a55ab against f4afebd).
